@@ -2,22 +2,49 @@
 BUILD := build
 PYTHON ?= python3
 CORNER ?= tt
+NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts)
+SHIM_DIR ?= $(or $(TMPDIR),/tmp)/dunmerge-ngspice-src
 
 .PHONY: all logic test signoff adc sizing clean
 
 all: logic
 
+# Patch a copy of d_cosim's Verilator shim
+# The installed shim tests output bits with (1 << i), an int, so bits from 32 up read
+# bits 0 to 7 again. The logic's output vector is 40 bits wide, so the copy uses 1ULL.
+$(SHIM_DIR)/verilator_shim.cpp: $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp
+	rm -rf $(SHIM_DIR) && mkdir -p $(SHIM_DIR)
+	cp -r $(NGSPICE_SCRIPTS)/src/. $(SHIM_DIR)/
+	sed -i 's/(1 << /(1ULL << /g' $@
+	grep -q '1ULL << i' $@
+
 # Build the logic for d_cosim
 # vlnggen names its library after the first .v source, so the SystemVerilog is copied to .v names.
 logic: $(BUILD)/dunmerge_logic_cosim.so
 
-$(BUILD)/dunmerge_logic_cosim.so: rtl/dunmerge_logic.sv rtl/dunmerge_logic_cosim.sv
+$(BUILD)/dunmerge_logic_cosim.so: rtl/dunmerge_logic.sv rtl/dunmerge_logic_cosim.sv $(SHIM_DIR)/verilator_shim.cpp
 	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
 	cp rtl/dunmerge_logic_cosim.sv $(BUILD)/cosim/dunmerge_logic_cosim.v
 	cp rtl/dunmerge_logic.sv $(BUILD)/cosim/dunmerge_logic.v
+	printf 'set sourcepath = ( %s $$sourcepath )\n' $(SHIM_DIR) > $(BUILD)/cosim/.spiceinit
 	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module dunmerge_logic_cosim -Wno-fatal dunmerge_logic_cosim.v dunmerge_logic.v > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	grep -q '$(SHIM_DIR)/verilator_shim.cpp' $(BUILD)/cosim/vlnggen.log || (echo "vlnggen did not use the patched shim"; exit 1)
 	test -f $(BUILD)/cosim/dunmerge_logic_cosim.so || (cat $(BUILD)/cosim/vlnggen.log; exit 1)
 	cp $(BUILD)/cosim/dunmerge_logic_cosim.so $@
+
+# Run the converter at typical
+adc: logic
+	$(PYTHON) -m dunmerge.adc_run --corner $(CORNER)
+
+# Run the tests and the sign-off
+test: logic
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/dunmerge.toml
+
+# Sweep the sizing tables
+sizing:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/delay.py
 
 clean:
 	rm -rf $(BUILD)

@@ -1,10 +1,14 @@
 * Comparator delay at 10 mV overdrive
-.param overdrive=10m shift=0.29 period=5n edge=100p
+.param overdrive=10m shift=0.58 period=5n edge=100p
 
-* top plate: 50 ohm feed and DAC capacitance
-.subckt plate source node vss
-rfeed source node 50
-xcap node vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* DAC top plate held by the off sampler
+* The plate charges to its level at the operating point and then floats, so the kickback of
+* both comparators on it stays there as it does in the converter.
+.subckt plate node vss level=0
+vlevel source vss {level}
+rsource source feed 50
+rsampler feed node 1g
+cplate node vss 390f
 .ends plate
 
 * comparator clock buffer, as in the converter
@@ -15,94 +19,104 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 .ends clock_buffer
 
-* supplies and clock
+* three comparators on two DACs
+* d1 and d2 are the differential top-plate voltages of DAC1 and DAC2. The outer comparators
+* decide on d1 and d2, the middle one on d1 + d2, with pair A on (VOP1, VON2) and pair B on
+* (VOP2, VON1). Every rail carries the logic's input bridge and routing.
+.subckt trio clock_in clk lowp lown midp midn highp highn vdd vss d1=0 d2=0
+xop1 vop1 vss plate level={vcm+d1/2}
+xon1 von1 vss plate level={vcm-d1/2}
+xop2 vop2 vss plate level={vcm+d2/2}
+xon2 von2 vss plate level={vcm-d2/2}
+xbuffer clock_in clk vdd vss clock_buffer
+xlow vop1 von1 clk lowp lown vdd vss dunmerge_comparator
+xmid vop1 von2 vop2 von1 clk midp midn vdd vss dunmerge_comparator_mid
+xhigh vop2 von2 clk highp highn vdd vss dunmerge_comparator
+clowp lowp vss 10f
+clown lown vss 10f
+cmidp midp vss 10f
+cmidn midn vss 10f
+chighp highp vss 10f
+chighn highn vss 10f
+.ends trio
+
+* supply and clock
 vsupply vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
 rclock clock_source clock_in 50
-xbuffer_above clock_in clk_above vdd 0 clock_buffer
-xbuffer_below clock_in clk_below vdd 0 clock_buffer
 
-* input levels
-vcm_p cm_p 0 {vcm+overdrive/2}
-vcm_n cm_n 0 {vcm-overdrive/2}
-va_p a_p 0 {vcm+shift+overdrive/2}
-va_n a_n 0 {vcm+shift-overdrive/2}
-vb_p b_p 0 {vcm-shift+overdrive/2}
-vb_n b_n 0 {vcm-shift-overdrive/2}
+* outer comparator at 10 mV in cycle 1
+xedge_above clock_in clk_edge_above win_edge_above_low lose_edge_above_low
++ lose_edge_above_mid win_edge_above_mid lose_edge_above_high win_edge_above_high vdd 0
++ trio d1={overdrive} d2={overdrive-2*shift}
+xedge_below clock_in clk_edge_below lose_edge_below_low win_edge_below_low
++ lose_edge_below_mid win_edge_below_mid lose_edge_below_high win_edge_below_high vdd 0
++ trio d1={-overdrive} d2={-overdrive-2*shift}
 
-* inputs above threshold, dp must win
-xpo1 cm_p outer_above_p 0 plate
-xpo2 cm_n outer_above_n 0 plate
-xouter_above outer_above_p outer_above_n clk_above win_outer_above lose_outer_above vdd 0 dunmerge_comparator
-xpc1 a_p mid1_above_ap 0 plate
-xpc2 a_n mid1_above_an 0 plate
-xpc3 b_p mid1_above_bp 0 plate
-xpc4 b_n mid1_above_bn 0 plate
-xmid1_above mid1_above_ap mid1_above_an mid1_above_bp mid1_above_bn clk_above
-+ win_mid1_above lose_mid1_above vdd 0 dunmerge_comparator_mid
-xpm1 cm_p mid0_above_ap 0 plate
-xpm2 cm_n mid0_above_an 0 plate
-xpm3 cm_p mid0_above_bp 0 plate
-xpm4 cm_n mid0_above_bn 0 plate
-xmid0_above mid0_above_ap mid0_above_an mid0_above_bp mid0_above_bn clk_above
-+ win_mid0_above lose_mid0_above vdd 0 dunmerge_comparator_mid
+* middle comparator at 10 mV on cycle 1's common modes
+xcycle1_above clock_in clk_cycle1_above win_cycle1_above_low lose_cycle1_above_low
++ win_cycle1_above_mid lose_cycle1_above_mid lose_cycle1_above_high win_cycle1_above_high vdd 0
++ trio d1={shift+overdrive} d2={overdrive-shift}
+xcycle1_below clock_in clk_cycle1_below win_cycle1_below_low lose_cycle1_below_low
++ lose_cycle1_below_mid win_cycle1_below_mid lose_cycle1_below_high win_cycle1_below_high vdd 0
++ trio d1={shift-overdrive} d2={-overdrive-shift}
 
-* inputs below threshold, dn must win
-xno1 cm_n outer_below_p 0 plate
-xno2 cm_p outer_below_n 0 plate
-xouter_below outer_below_p outer_below_n clk_below lose_outer_below win_outer_below vdd 0 dunmerge_comparator
-xnc1 a_n mid1_below_ap 0 plate
-xnc2 a_p mid1_below_an 0 plate
-xnc3 b_n mid1_below_bp 0 plate
-xnc4 b_p mid1_below_bn 0 plate
-xmid1_below mid1_below_ap mid1_below_an mid1_below_bp mid1_below_bn clk_below
-+ lose_mid1_below win_mid1_below vdd 0 dunmerge_comparator_mid
-xnm1 cm_n mid0_below_ap 0 plate
-xnm2 cm_p mid0_below_an 0 plate
-xnm3 cm_n mid0_below_bp 0 plate
-xnm4 cm_p mid0_below_bn 0 plate
-xmid0_below mid0_below_ap mid0_below_an mid0_below_bp mid0_below_bn clk_below
-+ lose_mid0_below win_mid0_below vdd 0 dunmerge_comparator_mid
-
-* logic input and routing on every rail
-cwin_outer_above win_outer_above 0 10f
-close_outer_above lose_outer_above 0 10f
-cwin_mid1_above win_mid1_above 0 10f
-close_mid1_above lose_mid1_above 0 10f
-cwin_mid0_above win_mid0_above 0 10f
-close_mid0_above lose_mid0_above 0 10f
-cwin_outer_below win_outer_below 0 10f
-close_outer_below lose_outer_below 0 10f
-cwin_mid1_below win_mid1_below 0 10f
-close_mid1_below lose_mid1_below 0 10f
-cwin_mid0_below win_mid0_below 0 10f
-close_mid0_below lose_mid0_below 0 10f
+* all three at 10 mV, middle pairs at vcm
+xflat_above clock_in clk_flat_above win_flat_above_low lose_flat_above_low
++ win_flat_above_mid lose_flat_above_mid win_flat_above_high lose_flat_above_high vdd 0
++ trio d1={overdrive} d2={overdrive}
+xflat_below clock_in clk_flat_below lose_flat_below_low win_flat_below_low
++ lose_flat_below_mid win_flat_below_mid lose_flat_below_high win_flat_below_high vdd 0
++ trio d1={-overdrive} d2={-overdrive}
 
 .control
 set num_threads=1
-save clk_above clk_below vdd
-+ win_outer_above lose_outer_above win_mid1_above lose_mid1_above win_mid0_above lose_mid0_above
-+ win_outer_below lose_outer_below win_mid1_below lose_mid1_below win_mid0_below lose_mid0_below
-tran 2p 9n
+save vdd vsupply#branch
++ clk_edge_above clk_edge_below clk_cycle1_above clk_cycle1_below clk_flat_above clk_flat_below
++ win_edge_above_low lose_edge_above_low win_edge_above_mid lose_edge_above_mid
++ win_edge_above_high lose_edge_above_high
++ win_edge_below_low lose_edge_below_low win_edge_below_mid lose_edge_below_mid
++ win_edge_below_high lose_edge_below_high
++ win_cycle1_above_low lose_cycle1_above_low win_cycle1_above_mid lose_cycle1_above_mid
++ win_cycle1_above_high lose_cycle1_above_high
++ win_cycle1_below_low lose_cycle1_below_low win_cycle1_below_mid lose_cycle1_below_mid
++ win_cycle1_below_high lose_cycle1_below_high
++ win_flat_above_low lose_flat_above_low win_flat_above_mid lose_flat_above_mid
++ win_flat_above_high lose_flat_above_high
++ win_flat_below_low lose_flat_below_low win_flat_below_mid lose_flat_below_mid
++ win_flat_below_high lose_flat_below_high
+tran 2p 10.5n
 
-* time the second evaluation, after a full reset
+* check the supply
+let supply = -1
 meas tran supply find v(vdd) at=1n
 let half = supply/2
 let worst = 0
-let undecided = 0
-foreach group above below
-  meas tran clock_edge when v(clk_$group)=$&half rise=2
-  foreach name outer mid1 mid0
+let failures = 0
+if supply < 0
+  echo "supply not found"
+  let failures = 1
+end
+
+* time the second evaluation, after a full reset
+foreach case edge_above edge_below cycle1_above cycle1_below flat_above flat_below
+  let clock_edge = -1
+  meas tran clock_edge when v(clk_$case)=$&half rise=2
+  if clock_edge < 0
+    echo "clock of $case not found"
+    let failures = failures + 1
+  end
+  foreach name low mid high
     let rail_edge = -1
     let lose_peak = 0
-    meas tran rail_edge when v(win_{$name}_$group)=$&half rise=1 from=5.5n to=8.4n
-    meas tran lose_peak max v(lose_{$name}_$group) from=5.5n to=8.4n
+    meas tran rail_edge when v(win_{$case}_$name)=$&half rise=1 from=5.5n to=8.4n
+    meas tran lose_peak max v(lose_{$case}_$name) from=5.5n to=8.4n
     if rail_edge < 0 | lose_peak > half
-      echo "comparator $name $group did not decide correctly"
-      let undecided = undecided + 1
+      echo "comparator $name of $case did not decide correctly"
+      let failures = failures + 1
     else
       let delay = (rail_edge - clock_edge)*1e9
-      echo "delay_{$name}_{$group}_ns = $&delay"
+      echo "delay_{$case}_{$name}_ns = $&delay"
       if delay > worst
         let worst = delay
       end
@@ -110,7 +124,14 @@ foreach group above below
   end
 end
 
-if undecided = 0
+* estimate power of three comparators and their buffer
+* The converter clocks its comparators in 3 of the 5 periods of a frame (120 MHz of evaluations).
+let charge = 0
+meas tran charge integ vsupply#branch from=5.5n to=10.5n
+let power = -supply*charge/6*120e6*1e6
+
+if failures = 0
+  echo "power_uw = $&power"
   echo "delay_ns = $&worst"
 end
 quit

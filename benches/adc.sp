@@ -1,0 +1,109 @@
+* dunmerge converter record at 17/64 of the sample rate
+.param fs=40e6 fin={17/64*fs} amplitude=1.00 phase=0
+.param frames=66
+
+.model dunmerge_logic_model d_cosim(simulation="$ROOT/build/dunmerge_logic_cosim.so" delay=440p)
+.include $ROOT/blocks/dunmerge.spice
+
+* supplies and references through their source impedance
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+vreference reference 0 {vref}
+rreference reference vref 50
+vcommon common 0 {vcm}
+rcommon common vcm 50
+
+* clock and reset, 100 ps edges
+vclock clock 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
+rclock clock clk 50
+vreset reset 0 pwl(0 0 1n 0 1.1n {vdd})
+rreset reset rst_n 50
+
+* differential input around vcm
+vinput_p input_p 0 sin({vcm} {amplitude/2} {fin} 0 0 {phase})
+rinput_p input_p vinp 50
+vinput_n input_n 0 sin({vcm} {-amplitude/2} {fin} 0 0 {phase})
+rinput_n input_n vinn 50
+
+xadc vinp vinn clk rst_n vref vcm dout5 dout4 dout3 dout2 dout1 dout0 dvalid vdd 0 dunmerge
+
+* output pin loads
+cpin5 dout5 0 50f
+cpin4 dout4 0 50f
+cpin3 dout3 0 50f
+cpin2 dout2 0 50f
+cpin1 dout1 0 50f
+cpin0 dout0 0 50f
+cpinv dvalid 0 50f
+
+.control
+set num_threads=1
+save dout5 dout4 dout3 dout2 dout1 dout0 dvalid vdd vcm xadc.trk xadc.trkb
++ xadc.xdac1.bottom_p7 xadc.xdac1.bottom_n7 xadc.xdac1.bottom_p6 xadc.xdac1.bottom_n6
++ xadc.xdac2.bottom_p7 xadc.xdac2.bottom_n7 xadc.xdac2.bottom_p6 xadc.xdac2.bottom_n6
++ vsupply#branch vreference#branch vcommon#branch
+tran 20p 1650n
+
+* write the pin levels of every frame's code
+meas tran supply find v(vdd) at=1n
+shell rm -f adc_codes.txt adc_charge.txt adc_gap.txt
+let frame = 0
+while frame < 66
+  let at = frame*25n + 24n
+  let dv = -1
+  meas tran dv find v(dvalid) at=$&at
+  meas tran b5 find v(dout5) at=$&at
+  meas tran b4 find v(dout4) at=$&at
+  meas tran b3 find v(dout3) at=$&at
+  meas tran b2 find v(dout2) at=$&at
+  meas tran b1 find v(dout1) at=$&at
+  meas tran b0 find v(dout0) at=$&at
+  echo "$&frame $&at $&b5 $&b4 $&b3 $&b2 $&b1 $&b0 $&dv" >> adc_codes.txt
+  let frame = frame + 1
+end
+
+* write the charge drawn from each source over the recorded frames
+let q_supply = integ(-vsupply#branch)
+let q_reference = integ(-vreference#branch)
+let q_common = integ(abs(vcommon#branch))
+meas tran qs_start find q_supply at=50n
+meas tran qs_end find q_supply at=1650n
+meas tran qr_start find q_reference at=50n
+meas tran qr_end find q_reference at=1650n
+meas tran qc_start find q_common at=50n
+meas tran qc_end find q_common at=1650n
+echo "supply $&supply 50e-9 1650e-9 $&qs_start $&qs_end" >> adc_charge.txt
+echo "reference 1.5 50e-9 1650e-9 $&qr_start $&qr_end" >> adc_charge.txt
+echo "common 0.75 50e-9 1650e-9 $&qc_start $&qc_end" >> adc_charge.txt
+
+* time the sampler opening and the first pre-shift move of every frame
+let off_level = supply - 0.2
+let move_1p7 = abs(v(xadc.xdac1.bottom_p7) - v(vcm))
+let move_1n7 = abs(v(xadc.xdac1.bottom_n7) - v(vcm))
+let move_1p6 = abs(v(xadc.xdac1.bottom_p6) - v(vcm))
+let move_1n6 = abs(v(xadc.xdac1.bottom_n6) - v(vcm))
+let move_2p7 = abs(v(xadc.xdac2.bottom_p7) - v(vcm))
+let move_2n7 = abs(v(xadc.xdac2.bottom_n7) - v(vcm))
+let move_2p6 = abs(v(xadc.xdac2.bottom_p6) - v(vcm))
+let move_2n6 = abs(v(xadc.xdac2.bottom_n6) - v(vcm))
+let frame = 2
+while frame < 66
+  let start = frame*25n + 5n
+  let t_gate_n = -1
+  let t_gate_p = -1
+  meas tran t_gate_n when v(xadc.trk)=0.2 fall=1 from=$&start
+  meas tran t_gate_p when v(xadc.trkb)=$&off_level rise=1 from=$&start
+  let first = 1
+  foreach plate 1p7 1n7 1p6 1n6 2p7 2n7 2p6 2n6
+    let t_move = -1
+    meas tran t_move when move_$plate=0.01 rise=1 from=$&start
+    if t_move > 0 & t_move < first
+      let first = t_move
+    end
+  end
+  echo "$&frame $&t_gate_n $&t_gate_p $&first" >> adc_gap.txt
+  let frame = frame + 1
+end
+quit
+.endc
+.end

@@ -1,0 +1,21 @@
+#!/usr/bin/env python3
+"""SNDR, power and pre-shift gap of the adc record."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from dunmerge import record  # noqa: E402
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    figures = record.figures(folder, vdd)
+    for name in ("sndr_db", "power_mw", "preshift_gap_ps", "sample_time_ns"):
+        print(f"{name} = {figures[name]:.4g}")
+
+
+if __name__ == "__main__":
+    main()

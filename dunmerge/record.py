@@ -1,0 +1,74 @@
+"""Figures of a converter record written by the adc deck."""
+
+import os
+
+import numpy as np
+
+from dunmerge import spectrum
+
+FRAME_S = 25e-9
+RECORD_FRAMES = 64
+WARM_UP_FRAMES = 2
+SIGNAL_BIN = 17
+
+# Nominal sampling instant in a frame and LSB at typical, for the ideal-quantiser test
+SAMPLE_TIME_S = 8.2e-9
+LSB_V = 36.9e-3
+
+
+def codes(folder, vdd):
+    """Return the 64 recorded codes of a run folder."""
+    return codes_from_file(os.path.join(folder, "adc_codes.txt"), vdd)
+
+
+def codes_from_file(path, vdd):
+    """Return the 64 recorded codes, checking that every frame strobed dvalid."""
+    table = spectrum.read_table(path, 9)
+    frames = table[:, 0].astype(int)
+    wanted = list(range(WARM_UP_FRAMES, WARM_UP_FRAMES + RECORD_FRAMES))
+    rows = [np.flatnonzero(frames == frame) for frame in wanted]
+    if any(len(row) != 1 for row in rows):
+        raise ValueError("adc_codes.txt does not hold each recorded frame once")
+    table = table[[row[0] for row in rows]]
+    if np.any(table[:, 8] < 0.8 * vdd):
+        raise ValueError("dvalid was low when a code was read")
+    levels = table[:, 2:8]
+    undecided = np.abs(levels - vdd / 2) < 0.3 * vdd
+    if np.any(undecided):
+        raise ValueError("an output pin sat between the rails when read")
+    return spectrum.codes_from_levels(levels, vdd / 2)
+
+
+def power_mw(folder):
+    """Return the analog power from the charge each source gave over whole frames."""
+    table = spectrum.read_table(os.path.join(folder, "adc_charge.txt"), 5)
+    if len(table) != 3:
+        raise ValueError("adc_charge.txt must hold supply, reference and common rows")
+    watts = spectrum.charge_power(volts=table[:, 0], start=table[:, 1], stop=table[:, 2],
+                                  charge_start=table[:, 3], charge_stop=table[:, 4])
+    return watts * 1e3
+
+
+def preshift_gap_ps(folder):
+    """Return the smallest gap from the sampler turning off to the first pre-shift move."""
+    table = spectrum.read_table(os.path.join(folder, "adc_gap.txt"), 4)
+    if len(table) != RECORD_FRAMES:
+        raise ValueError(f"adc_gap.txt holds {len(table)} frames, not {RECORD_FRAMES}")
+    frames, gate_n, gate_p, move = table.T
+    start = frames * FRAME_S
+    for name, times in (("NMOS gate", gate_n), ("PMOS gate", gate_p), ("pre-shift", move)):
+        if np.any(times <= start) or np.any(times >= start + FRAME_S):
+            raise ValueError(f"{name} crossing missing in a frame")
+    off = np.maximum(gate_n, gate_p)
+    return float(np.min(move - off) * 1e12), float(np.mean(off - start) * 1e9)
+
+
+def figures(folder, vdd):
+    """Return every figure of one adc run."""
+    gap, sample_time = preshift_gap_ps(folder)
+    return {
+        "sndr_db": spectrum.sndr_db(codes(folder, vdd), SIGNAL_BIN),
+        "power_mw": power_mw(folder),
+        "preshift_gap_ps": gap,
+        "sample_time_ns": sample_time,
+    }

@@ -1,0 +1,67 @@
+"""Spectrum and power of a converter record."""
+
+import math
+
+import numpy as np
+
+
+def read_table(path, columns):
+    """Read a whitespace table of numbers with a fixed column count, failing on anything else."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            fields = text.split()
+            if len(fields) != columns:
+                raise ValueError(f"{path}:{number}: expected {columns} fields, got {len(fields)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError as error:
+                raise ValueError(f"{path}:{number}: {error}") from None
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: a value is not finite")
+    return table
+
+
+def sndr_db(record, signal_bin):
+    """Return the SNDR of a coherent record, from an unwindowed FFT without DC."""
+    record = np.asarray(record, dtype=float)
+    length = len(record)
+    if length < 8 or length % 2:
+        raise ValueError(f"record of {length} points is too short or odd")
+    if not 0 < signal_bin < length // 2:
+        raise ValueError(f"signal bin {signal_bin} is not inside (0, {length // 2})")
+    if math.gcd(signal_bin, length) != 1:
+        raise ValueError(f"signal bin {signal_bin} shares a factor with {length} points")
+    power = np.abs(np.fft.rfft(record)) ** 2
+    power[1:length // 2] *= 2
+    signal = power[signal_bin]
+    rest = power[1:].sum() - signal
+    if signal <= 0:
+        raise ValueError("no signal in the signal bin")
+    if rest <= 0:
+        return math.inf
+    return 10 * math.log10(signal / rest)
+
+
+def codes_from_levels(levels, threshold):
+    """Turn pin voltages (one row a sample, MSB first) into offset-binary codes."""
+    levels = np.asarray(levels, dtype=float)
+    bits = levels > threshold
+    weights = 1 << np.arange(levels.shape[1] - 1, -1, -1)
+    return bits.astype(int) @ weights
+
+
+def charge_power(volts, start, stop, charge_start, charge_stop):
+    """Return the mean power of sources from the charge each gave between two times."""
+    volts, start, stop = (np.asarray(x, dtype=float) for x in (volts, start, stop))
+    charge = np.asarray(charge_stop, dtype=float) - np.asarray(charge_start, dtype=float)
+    duration = stop - start
+    if np.any(duration <= 0):
+        raise ValueError("a charge window does not move forward in time")
+    return float(np.sum(volts * charge / duration))
