@@ -104,6 +104,7 @@ while frame < 66
   echo "$&frame $&t_gate_n $&t_gate_p $&first" >> adc_gap.txt
   let frame = frame + 1
 end
+rusage time
 quit
 .endc
 .end

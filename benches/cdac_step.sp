@@ -85,7 +85,7 @@ cload_middle_n middle_n 0 10f
 .control
 set num_threads=1
 save topp topn up7 dn7 up2 vref vdd i(vref_source) i(vdac_supply)
-tran 5p 16n
+tran 5p 16.3n
 
 meas tran supply find v(vdd) at=0.2n
 let half = supply/2

@@ -123,6 +123,7 @@ end
 if failures = 0
   echo "settle_ns = $&worst"
 end
+rusage time
 quit
 .endc
 .end

@@ -1,5 +1,5 @@
 * Sampler hold drift
-.param edge=100p open=7.5n move=7.8n swing=0.59 over=1.122 settle=9n finish=22.5n
+.param edge=100p open=7.5n move=7.8n swing=0.59 over=1.122 reach=0.02 settle=9n finish=22.5n
 
 * eight DAC units
 .subckt units8 top bottom
@@ -43,34 +43,44 @@ vtrkb trkb_source 0 pwl(0 0 {open} 0 {open+edge} {vdd})
 rtrkb trkb_source trkb 50
 
 * bottom-plate drivers: low plates step from vcm to ground, high plates from vcm to vref
+.subckt drive_down shift bottom vcm vdd vss
+xn bottom shift vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ 0.15 ns on 150 fF (delay table, 3.36 um)
+xp bottom shift vcm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
+.ends drive_down
+.subckt drive_up shift bottom vcm vref vdd vss
+xn bottom shift vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58
+xp bottom shift vref vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ 0.3 ns on 150 fF with its source at vref
+.ends drive_up
 vshift_low shift_low_source 0 pwl(0 0 {move} 0 {move+edge} {vdd})
 rshift_low shift_low_source shift_low 50
 vshift_high shift_high_source 0 pwl(0 {vdd} {move} {vdd} {move+edge} 0)
 rshift_high shift_high_source shift_high 50
-xdrive_low_n bottom_low shift_low 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as a DAC driver: 0.3 ns on 150 fF
-xdrive_low_p bottom_low shift_low vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xdrive_high_n bottom_high shift_high vcm 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdrive_high_p bottom_high shift_high vref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as a DAC driver: 0.3 ns on 150 fF
 
 * inputs: each sampled plate sees the opposite extreme while it is held
-vin_low_fs in_low_fs_source 0 pwl(0 {vcm-swing} {move} {vcm-swing} {move+1n} {vcm+swing})
+* Sample 20 mV beyond each extreme: the 9.25 fF kit unit and the sampler's own load
+* make the 16-unit step about 280 mV, and the held plates must reach -0.14 V and -0.21 V.
+vin_low_fs in_low_fs_source 0 pwl(0 {vcm-swing-reach} {move} {vcm-swing-reach} {move+1n} {vcm+swing})
 rin_low_fs in_low_fs_source in_low_fs 50
-vin_low_over in_low_over_source 0 pwl(0 {vcm-swing*over} {move} {vcm-swing*over} {move+1n} {vcm+swing*over})
+vin_low_over in_low_over_source 0 pwl(0 {vcm-swing*over-reach} {move} {vcm-swing*over-reach} {move+1n} {vcm+swing*over})
 rin_low_over in_low_over_source in_low_over 50
-vin_high_fs in_high_fs_source 0 pwl(0 {vcm+swing} {move} {vcm+swing} {move+1n} {vcm-swing})
+vin_high_fs in_high_fs_source 0 pwl(0 {vcm+swing+reach} {move} {vcm+swing+reach} {move+1n} {vcm-swing})
 rin_high_fs in_high_fs_source in_high_fs 50
-vin_high_over in_high_over_source 0 pwl(0 {vcm+swing*over} {move} {vcm+swing*over} {move+1n} {vcm-swing*over})
+vin_high_over in_high_over_source 0 pwl(0 {vcm+swing*over+reach} {move} {vcm+swing*over+reach} {move+1n} {vcm-swing*over})
 rin_high_over in_high_over_source in_high_over 50
 
 * samplers and held plates
 xsampler_low_fs in_low_fs top_low_fs trk trkb vdd 0 dunmerge_sampler
-xplate_low_fs top_low_fs bottom_low vcm vdd 0 plate
+xdrive_low_fs shift_low bottom_low_fs vcm vdd 0 drive_down
+xplate_low_fs top_low_fs bottom_low_fs vcm vdd 0 plate
 xsampler_low_over in_low_over top_low_over trk trkb vdd 0 dunmerge_sampler
-xplate_low_over top_low_over bottom_low vcm vdd 0 plate
+xdrive_low_over shift_low bottom_low_over vcm vdd 0 drive_down
+xplate_low_over top_low_over bottom_low_over vcm vdd 0 plate
 xsampler_high_fs in_high_fs top_high_fs trk trkb vdd 0 dunmerge_sampler
-xplate_high_fs top_high_fs bottom_high vcm vdd 0 plate
+xdrive_high_fs shift_high bottom_high_fs vcm vref vdd 0 drive_up
+xplate_high_fs top_high_fs bottom_high_fs vcm vdd 0 plate
 xsampler_high_over in_high_over top_high_over trk trkb vdd 0 dunmerge_sampler
-xplate_high_over top_high_over bottom_high vcm vdd 0 plate
+xdrive_high_over shift_high bottom_high_over vcm vref vdd 0 drive_up
+xplate_high_over top_high_over bottom_high_over vcm vdd 0 plate
 
 .control
 set num_threads=1
