@@ -13,10 +13,10 @@ rreference reference vref 50
 vcommon common 0 {vcm}
 rcommon common vcm 50
 
-* clock and reset, 100 ps edges
+* clock and a reset pulse, 100 ps edges
 vclock clock 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
 rclock clock clk 50
-vreset reset 0 pwl(0 0 1n 0 1.1n {vdd})
+vreset reset 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 1n 0 1.1n {vdd})
 rreset reset rst_n 50
 
 * differential input around vcm

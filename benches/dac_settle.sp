@@ -10,7 +10,7 @@ rsupply supply vdd 0.5
 vreference reference 0 {vref}
 vcommon common 0 {vcm}
 vclock clock 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
-vreset reset 0 pwl(0 0 1n 0 1.1n {vdd})
+vreset reset 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 1n 0 1.1n {vdd})
 
 * 011 case: 10 mV below the middle threshold, so c1 is high and c2, c3 low
 vlow_p low_p 0 {vcm-offset/2}

@@ -3,70 +3,70 @@
 .subckt dunmerge_cdac_driver8 up dn hold bot_p bot_n vref vcm vdd vss
 
 * gate up and dn with hold
-xupb_n1 upb up upb_s vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xupb_n2 upb_s hold vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xupb_p1 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=1.34 l=0.15 as=0.3886 ad=0.3886 ps=3.26 pd=3.26
-xupb_p2 upb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.34 l=0.15 as=0.3886 ad=0.3886 ps=3.26 pd=3.26
-xdnb_n1 dnb dn dnb_s vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xdnb_n2 dnb_s hold vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xdnb_p1 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.34 l=0.15 as=0.3886 ad=0.3886 ps=3.26 pd=3.26
-xdnb_p2 dnb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.34 l=0.15 as=0.3886 ad=0.3886 ps=3.26 pd=3.26
+xupb_n1 upb up upb_s vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xupb_n2 upb_s hold vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xupb_p1 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xupb_p2 upb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xdnb_n1 dnb dn dnb_s vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xdnb_n2 dnb_s hold vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xdnb_p1 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xdnb_p2 dnb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 as=0.319 ad=0.319 ps=2.78 pd=2.78
 
 * p-side vref gate, low for up and not dn
-xp_refb_n1 p_refb up p_refb_s1 vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 as=0.928 ad=0.464 ps=7.56 pd=3.78
-xp_refb_n2 p_refb_s1 hold p_refb_s2 vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 as=0.928 ad=0.464 ps=7.56 pd=3.78
-xp_refb_n3 p_refb_s2 dnb vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 as=0.928 ad=0.464 ps=7.56 pd=3.78
-xp_refb_p1 p_refb up vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xp_refb_p2 p_refb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xp_refb_p3 p_refb dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xp_refb_n1 p_refb up p_refb_s1 vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 as=0.754 ad=0.377 ps=6.36 pd=3.18
+xp_refb_n2 p_refb_s1 hold p_refb_s2 vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 as=0.754 ad=0.377 ps=6.36 pd=3.18
+xp_refb_n3 p_refb_s2 dnb vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 as=0.754 ad=0.377 ps=6.36 pd=3.18
+xp_refb_p1 p_refb up vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xp_refb_p2 p_refb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xp_refb_p3 p_refb dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
 
 * p-side vss gate, high for dn and not up
-xp_ss_n1 p_ss dnb vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xp_ss_n2 p_ss up vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xp_ss_p1 p_ss_s dnb vdd vdd sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 nf=2 as=1.114 ad=0.5568 ps=8.84 pd=4.42
-xp_ss_p2 p_ss up p_ss_s vdd sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 nf=2 as=1.114 ad=0.5568 ps=8.84 pd=4.42
+xp_ss_n1 p_ss dnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xp_ss_n2 p_ss up vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xp_ss_p1 p_ss_s dnb vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=2 as=0.928 ad=0.464 ps=7.56 pd=3.78
+xp_ss_p2 p_ss up p_ss_s vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=2 as=0.928 ad=0.464 ps=7.56 pd=3.78
 
 * n-side vref gate, low for dn and not up
-xn_refb_n1 n_refb dn n_refb_s1 vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 as=0.928 ad=0.464 ps=7.56 pd=3.78
-xn_refb_n2 n_refb_s1 hold n_refb_s2 vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 as=0.928 ad=0.464 ps=7.56 pd=3.78
-xn_refb_n3 n_refb_s2 upb vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 as=0.928 ad=0.464 ps=7.56 pd=3.78
-xn_refb_p1 n_refb dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xn_refb_p2 n_refb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xn_refb_p3 n_refb upb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xn_refb_n1 n_refb dn n_refb_s1 vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 as=0.754 ad=0.377 ps=6.36 pd=3.18
+xn_refb_n2 n_refb_s1 hold n_refb_s2 vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 as=0.754 ad=0.377 ps=6.36 pd=3.18
+xn_refb_n3 n_refb_s2 upb vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 as=0.754 ad=0.377 ps=6.36 pd=3.18
+xn_refb_p1 n_refb dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xn_refb_p2 n_refb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xn_refb_p3 n_refb upb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
 
 * n-side vss gate, high for up and not dn
-xn_ss_n1 n_ss upb vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xn_ss_n2 n_ss dn vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xn_ss_p1 n_ss_s upb vdd vdd sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 nf=2 as=1.114 ad=0.5568 ps=8.84 pd=4.42
-xn_ss_p2 n_ss dn n_ss_s vdd sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 nf=2 as=1.114 ad=0.5568 ps=8.84 pd=4.42
+xn_ss_n1 n_ss upb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xn_ss_n2 n_ss dn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xn_ss_p1 n_ss_s upb vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=2 as=0.928 ad=0.464 ps=7.56 pd=3.78
+xn_ss_p2 n_ss dn n_ss_s vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=2 as=0.928 ad=0.464 ps=7.56 pd=3.78
 
 * vcm gates, one stage from the inputs so the vcm switch opens with the others
-xcm_n1 cm hold cm_s vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 as=0.928 ad=0.464 ps=7.56 pd=3.78
-xcm_n2 cm_s up vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 as=0.928 ad=0.464 ps=7.56 pd=3.78
-xcm_n3 cm_s dn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 as=0.928 ad=0.464 ps=7.56 pd=3.78
-xcm_p1 cm hold vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=2 as=0.928 ad=0.464 ps=7.56 pd=3.78
-xcm_p2 cm_m up vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=2 as=0.928 ad=0.464 ps=7.56 pd=3.78
-xcm_p3 cm dn cm_m vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=2 as=0.928 ad=0.464 ps=7.56 pd=3.78
-xcmb_n cmb cm vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 as=0.3886 ad=0.3886 ps=3.26 pd=3.26
-xcmb_p cmb cm vdd vdd sky130_fd_pr__pfet_01v8 w=2.69 l=0.15 nf=2 as=0.7801 ad=0.39 ps=6.54 pd=3.27
+xcm_n1 cm hold cm_s vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 as=0.754 ad=0.377 ps=6.36 pd=3.18
+xcm_n2 cm_s up vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 as=0.754 ad=0.377 ps=6.36 pd=3.18
+xcm_n3 cm_s dn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 as=0.754 ad=0.377 ps=6.36 pd=3.18
+xcm_p1 cm hold vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=2 as=0.754 ad=0.377 ps=6.36 pd=3.18
+xcm_p2 cm_m up vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=2 as=0.754 ad=0.377 ps=6.36 pd=3.18
+xcm_p3 cm dn cm_m vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=2 as=0.754 ad=0.377 ps=6.36 pd=3.18
+xcmb_n cmb cm vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xcmb_p cmb cm vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 as=0.638 ad=0.638 ps=4.98 pd=4.98
 
 * p-side switches
-* 0.42 kohm to vref at ss_hot (switch table), tau 26 ps on 61 fF
-xref_p bot_p p_refb vref vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58
-* 0.27 kohm to vss, several times faster than the vref side
-xss_p bot_p p_ss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58
-* 0.7 kohm at vcm, settles within the track time only
-xcm_pn bot_p cm vcm vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58
-xcm_pp bot_p cmb vcm vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 as=1.45 ad=0.725 ps=11.16 pd=5.58
+* 0.57 kohm to vref at ss_hot (switch table), tau 34 ps on 61 fF
+xref_p bot_p p_refb vref vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 as=2.61 ad=1.305 ps=19.16 pd=9.58
+* 0.37 kohm to vss, several times faster than the vref side
+xss_p bot_p p_ss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 as=0.87 ad=0.435 ps=7.16 pd=3.58
+* 0.94 kohm at vcm, settles within the track time only
+xcm_pn bot_p cm vcm vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=2 as=2.175 ad=1.087 ps=16.16 pd=8.08
+xcm_pp bot_p cmb vcm vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=2 as=1.044 ad=0.522 ps=8.36 pd=4.18
 
 * n-side switches
-* 0.42 kohm to vref at ss_hot (switch table), tau 26 ps on 61 fF
-xref_n bot_n n_refb vref vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58
-* 0.27 kohm to vss, several times faster than the vref side
-xss_n bot_n n_ss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58
-* 0.7 kohm at vcm, settles within the track time only
-xcm_nn bot_n cm vcm vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58
-xcm_np bot_n cmb vcm vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 as=1.45 ad=0.725 ps=11.16 pd=5.58
+* 0.57 kohm to vref at ss_hot (switch table), tau 34 ps on 61 fF
+xref_n bot_n n_refb vref vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 as=2.61 ad=1.305 ps=19.16 pd=9.58
+* 0.37 kohm to vss, several times faster than the vref side
+xss_n bot_n n_ss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 as=0.87 ad=0.435 ps=7.16 pd=3.58
+* 0.94 kohm at vcm, settles within the track time only
+xcm_nn bot_n cm vcm vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=2 as=2.175 ad=1.087 ps=16.16 pd=8.08
+xcm_np bot_n cmb vcm vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=2 as=1.044 ad=0.522 ps=8.36 pd=4.18
 
 * wire loads
 cwp_refb p_refb vss 1f
@@ -80,70 +80,70 @@ cwcmb cmb vss 1f
 .subckt dunmerge_cdac_driver4 up dn hold bot_p bot_n vref vcm vdd vss
 
 * gate up and dn with hold
-xupb_n1 upb up upb_s vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xupb_n2 upb_s hold vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xupb_p1 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xupb_p2 upb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xdnb_n1 dnb dn dnb_s vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xdnb_n2 dnb_s hold vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xdnb_p1 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
-xdnb_p2 dnb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xupb_n1 upb up upb_s vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xupb_n2 upb_s hold vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xupb_p1 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+xupb_p2 upb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+xdnb_n1 dnb dn dnb_s vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdnb_n2 dnb_s hold vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xdnb_p1 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+xdnb_p2 dnb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
 
 * p-side vref gate, low for up and not dn
-xp_refb_n1 p_refb up p_refb_s1 vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xp_refb_n2 p_refb_s1 hold p_refb_s2 vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xp_refb_n3 p_refb_s2 dnb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xp_refb_p1 p_refb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xp_refb_p2 p_refb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xp_refb_p3 p_refb dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
+xp_refb_n1 p_refb up p_refb_s1 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xp_refb_n2 p_refb_s1 hold p_refb_s2 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xp_refb_n3 p_refb_s2 dnb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xp_refb_p1 p_refb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xp_refb_p2 p_refb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xp_refb_p3 p_refb dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
 
 * p-side vss gate, high for dn and not up
-xp_ss_n1 p_ss dnb vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xp_ss_n2 p_ss up vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xp_ss_p1 p_ss_s dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.92 l=0.15 as=0.5568 ad=0.5568 ps=4.42 pd=4.42
-xp_ss_p2 p_ss up p_ss_s vdd sky130_fd_pr__pfet_01v8 w=1.92 l=0.15 as=0.5568 ad=0.5568 ps=4.42 pd=4.42
+xp_ss_n1 p_ss dnb vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xp_ss_n2 p_ss up vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xp_ss_p1 p_ss_s dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xp_ss_p2 p_ss up p_ss_s vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
 
 * n-side vref gate, low for dn and not up
-xn_refb_n1 n_refb dn n_refb_s1 vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xn_refb_n2 n_refb_s1 hold n_refb_s2 vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xn_refb_n3 n_refb_s2 upb vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xn_refb_p1 n_refb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xn_refb_p2 n_refb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xn_refb_p3 n_refb upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
+xn_refb_n1 n_refb dn n_refb_s1 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xn_refb_n2 n_refb_s1 hold n_refb_s2 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xn_refb_n3 n_refb_s2 upb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xn_refb_p1 n_refb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xn_refb_p2 n_refb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xn_refb_p3 n_refb upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
 
 * n-side vss gate, high for up and not dn
-xn_ss_n1 n_ss upb vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xn_ss_n2 n_ss dn vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xn_ss_p1 n_ss_s upb vdd vdd sky130_fd_pr__pfet_01v8 w=1.92 l=0.15 as=0.5568 ad=0.5568 ps=4.42 pd=4.42
-xn_ss_p2 n_ss dn n_ss_s vdd sky130_fd_pr__pfet_01v8 w=1.92 l=0.15 as=0.5568 ad=0.5568 ps=4.42 pd=4.42
+xn_ss_n1 n_ss upb vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xn_ss_n2 n_ss dn vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xn_ss_p1 n_ss_s upb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
+xn_ss_p2 n_ss dn n_ss_s vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
 
 * vcm gates, one stage from the inputs so the vcm switch opens with the others
-xcm_n1 cm hold cm_s vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xcm_n2 cm_s up vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xcm_n3 cm_s dn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xcm_p1 cm hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xcm_p2 cm_m up vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xcm_p3 cm dn cm_m vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xcmb_n cmb cm vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xcmb_p cmb cm vdd vdd sky130_fd_pr__pfet_01v8 w=1.34 l=0.15 as=0.3886 ad=0.3886 ps=3.26 pd=3.26
+xcm_n1 cm hold cm_s vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xcm_n2 cm_s up vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xcm_n3 cm_s dn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xcm_p1 cm hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xcm_p2 cm_m up vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xcm_p3 cm dn cm_m vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+xcmb_n cmb cm vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xcmb_p cmb cm vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 as=0.319 ad=0.319 ps=2.78 pd=2.78
 
 * p-side switches
-* 0.85 kohm to vref at ss_hot (switch table), tau 26 ps on 30 fF
-xref_p bot_p p_refb vref vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58
-* 0.55 kohm to vss, several times faster than the vref side
-xss_p bot_p p_ss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 1.4 kohm at vcm, settles within the track time only
-xcm_pn bot_p cm vcm vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 as=1.45 ad=0.725 ps=11.16 pd=5.58
-xcm_pp bot_p cmb vcm vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38
+* 1.1 kohm to vref at ss_hot (switch table), tau 34 ps on 30 fF
+xref_p bot_p p_refb vref vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 as=1.305 ad=0.6525 ps=10.16 pd=5.08
+* 0.73 kohm to vss, several times faster than the vref side
+xss_p bot_p p_ss vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+* 1.9 kohm at vcm, settles within the track time only
+xcm_pn bot_p cm vcm vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 nf=2 as=1.102 ad=0.551 ps=8.76 pd=4.38
+xcm_pp bot_p cmb vcm vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 as=0.522 ad=0.522 ps=4.18 pd=4.18
 
 * n-side switches
-* 0.85 kohm to vref at ss_hot (switch table), tau 26 ps on 30 fF
-xref_n bot_n n_refb vref vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58
-* 0.55 kohm to vss, several times faster than the vref side
-xss_n bot_n n_ss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 1.4 kohm at vcm, settles within the track time only
-xcm_nn bot_n cm vcm vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 as=1.45 ad=0.725 ps=11.16 pd=5.58
-xcm_np bot_n cmb vcm vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38
+* 1.1 kohm to vref at ss_hot (switch table), tau 34 ps on 30 fF
+xref_n bot_n n_refb vref vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 as=1.305 ad=0.6525 ps=10.16 pd=5.08
+* 0.73 kohm to vss, several times faster than the vref side
+xss_n bot_n n_ss vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+* 1.9 kohm at vcm, settles within the track time only
+xcm_nn bot_n cm vcm vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 nf=2 as=1.102 ad=0.551 ps=8.76 pd=4.38
+xcm_np bot_n cmb vcm vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 as=0.522 ad=0.522 ps=4.18 pd=4.18
 
 * wire loads
 cwp_refb p_refb vss 1f
@@ -157,70 +157,70 @@ cwcmb cmb vss 1f
 .subckt dunmerge_cdac_driver2 up dn hold bot_p bot_n vref vcm vdd vss
 
 * gate up and dn with hold
-xupb_n1 upb up upb_s vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xupb_n2 upb_s hold vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xupb_p1 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xupb_p2 upb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xdnb_n1 dnb dn dnb_s vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xdnb_n2 dnb_s hold vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xdnb_p1 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xdnb_p2 dnb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
+xupb_n1 upb up upb_s vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xupb_n2 upb_s hold vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xupb_p1 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xupb_p2 upb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xdnb_n1 dnb dn dnb_s vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xdnb_n2 dnb_s hold vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xdnb_p1 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xdnb_p2 dnb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
 
 * p-side vref gate, low for up and not dn
-xp_refb_n1 p_refb up p_refb_s1 vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xp_refb_n2 p_refb_s1 hold p_refb_s2 vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xp_refb_n3 p_refb_s2 dnb vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xp_refb_p1 p_refb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xp_refb_p2 p_refb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xp_refb_p3 p_refb dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
+xp_refb_n1 p_refb up p_refb_s1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xp_refb_n2 p_refb_s1 hold p_refb_s2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xp_refb_n3 p_refb_s2 dnb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xp_refb_p1 p_refb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xp_refb_p2 p_refb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xp_refb_p3 p_refb dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
 
 * p-side vss gate, high for dn and not up
-xp_ss_n1 p_ss dnb vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xp_ss_n2 p_ss up vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xp_ss_p1 p_ss_s dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xp_ss_p2 p_ss up p_ss_s vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
+xp_ss_n1 p_ss dnb vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xp_ss_n2 p_ss up vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xp_ss_p1 p_ss_s dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xp_ss_p2 p_ss up p_ss_s vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
 
 * n-side vref gate, low for dn and not up
-xn_refb_n1 n_refb dn n_refb_s1 vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xn_refb_n2 n_refb_s1 hold n_refb_s2 vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xn_refb_n3 n_refb_s2 upb vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xn_refb_p1 n_refb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xn_refb_p2 n_refb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xn_refb_p3 n_refb upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
+xn_refb_n1 n_refb dn n_refb_s1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xn_refb_n2 n_refb_s1 hold n_refb_s2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xn_refb_n3 n_refb_s2 upb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xn_refb_p1 n_refb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xn_refb_p2 n_refb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xn_refb_p3 n_refb upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
 
 * n-side vss gate, high for up and not dn
-xn_ss_n1 n_ss upb vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xn_ss_n2 n_ss dn vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xn_ss_p1 n_ss_s upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xn_ss_p2 n_ss dn n_ss_s vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
+xn_ss_n1 n_ss upb vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xn_ss_n2 n_ss dn vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xn_ss_p1 n_ss_s upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xn_ss_p2 n_ss dn n_ss_s vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
 
 * vcm gates, one stage from the inputs so the vcm switch opens with the others
-xcm_n1 cm hold cm_s vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xcm_n2 cm_s up vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xcm_n3 cm_s dn vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xcm_p1 cm hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xcm_p2 cm_m up vdd vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xcm_p3 cm dn cm_m vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 as=0.2784 ad=0.2784 ps=2.5 pd=2.5
-xcmb_n cmb cm vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xcmb_p cmb cm vdd vdd sky130_fd_pr__pfet_01v8 w=1.34 l=0.15 as=0.3886 ad=0.3886 ps=3.26 pd=3.26
+xcm_n1 cm hold cm_s vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xcm_n2 cm_s up vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xcm_n3 cm_s dn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xcm_p1 cm hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xcm_p2 cm_m up vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xcm_p3 cm dn cm_m vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18
+xcmb_n cmb cm vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xcmb_p cmb cm vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 as=0.319 ad=0.319 ps=2.78 pd=2.78
 
 * p-side switches
-* 1.7 kohm to vref at ss_hot (switch table), tau 26 ps on 15 fF
-xref_p bot_p p_refb vref vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 as=0.87 ad=0.435 ps=7.16 pd=3.58
-* 0.92 kohm to vss, several times faster than the vref side
-xss_p bot_p p_ss vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
-* 2.9 kohm at vcm, settles within the track time only
-xcm_pn bot_p cm vcm vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38
-xcm_pp bot_p cmb vcm vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
+* 2.3 kohm to vref at ss_hot (switch table), tau 34 ps on 15 fF
+xref_p bot_p p_refb vref vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 as=0.6525 ad=0.6525 ps=5.08 pd=5.08
+* 1.5 kohm to vss, several times faster than the vref side
+xss_p bot_p p_ss vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+* 3.7 kohm at vcm, settles within the track time only
+xcm_pn bot_p cm vcm vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 as=0.551 ad=0.551 ps=4.38 pd=4.38
+xcm_pp bot_p cmb vcm vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 as=0.261 ad=0.261 ps=2.38 pd=2.38
 
 * n-side switches
-* 1.7 kohm to vref at ss_hot (switch table), tau 26 ps on 15 fF
-xref_n bot_n n_refb vref vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 as=0.87 ad=0.435 ps=7.16 pd=3.58
-* 0.92 kohm to vss, several times faster than the vref side
-xss_n bot_n n_ss vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
-* 2.9 kohm at vcm, settles within the track time only
-xcm_nn bot_n cm vcm vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38
-xcm_np bot_n cmb vcm vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
+* 2.3 kohm to vref at ss_hot (switch table), tau 34 ps on 15 fF
+xref_n bot_n n_refb vref vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 as=0.6525 ad=0.6525 ps=5.08 pd=5.08
+* 1.5 kohm to vss, several times faster than the vref side
+xss_n bot_n n_ss vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+* 3.7 kohm at vcm, settles within the track time only
+xcm_nn bot_n cm vcm vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 as=0.551 ad=0.551 ps=4.38 pd=4.38
+xcm_np bot_n cmb vcm vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 as=0.261 ad=0.261 ps=2.38 pd=2.38
 
 * wire loads
 cwp_refb p_refb vss 1f
@@ -234,70 +234,70 @@ cwcmb cmb vss 1f
 .subckt dunmerge_cdac_driver1 up dn hold bot_p bot_n vref vcm vdd vss
 
 * gate up and dn with hold
-xupb_n1 upb up upb_s vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xupb_n2 upb_s hold vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xupb_p1 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xupb_p2 upb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xdnb_n1 dnb dn dnb_s vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xdnb_n2 dnb_s hold vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xdnb_p1 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xdnb_p2 dnb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
+xupb_n1 upb up upb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xupb_n2 upb_s hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xupb_p1 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xupb_p2 upb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdnb_n1 dnb dn dnb_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdnb_n2 dnb_s hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdnb_p1 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdnb_p2 dnb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * p-side vref gate, low for up and not dn
-xp_refb_n1 p_refb up p_refb_s1 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xp_refb_n2 p_refb_s1 hold p_refb_s2 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xp_refb_n3 p_refb_s2 dnb vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xp_refb_p1 p_refb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xp_refb_p2 p_refb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xp_refb_p3 p_refb dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
+xp_refb_n1 p_refb up p_refb_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_refb_n2 p_refb_s1 hold p_refb_s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_refb_n3 p_refb_s2 dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_refb_p1 p_refb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_refb_p2 p_refb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_refb_p3 p_refb dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * p-side vss gate, high for dn and not up
-xp_ss_n1 p_ss dnb vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xp_ss_n2 p_ss up vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xp_ss_p1 p_ss_s dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xp_ss_p2 p_ss up p_ss_s vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
+xp_ss_n1 p_ss dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_ss_n2 p_ss up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_ss_p1 p_ss_s dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_ss_p2 p_ss up p_ss_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * n-side vref gate, low for dn and not up
-xn_refb_n1 n_refb dn n_refb_s1 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xn_refb_n2 n_refb_s1 hold n_refb_s2 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xn_refb_n3 n_refb_s2 upb vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xn_refb_p1 n_refb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xn_refb_p2 n_refb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xn_refb_p3 n_refb upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
+xn_refb_n1 n_refb dn n_refb_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_refb_n2 n_refb_s1 hold n_refb_s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_refb_n3 n_refb_s2 upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_refb_p1 n_refb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_refb_p2 n_refb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_refb_p3 n_refb upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * n-side vss gate, high for up and not dn
-xn_ss_n1 n_ss upb vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xn_ss_n2 n_ss dn vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xn_ss_p1 n_ss_s upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xn_ss_p2 n_ss dn n_ss_s vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
+xn_ss_n1 n_ss upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_ss_n2 n_ss dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_ss_p1 n_ss_s upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_ss_p2 n_ss dn n_ss_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * vcm gates, one stage from the inputs so the vcm switch opens with the others
-xcm_n1 cm hold cm_s vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xcm_n2 cm_s up vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xcm_n3 cm_s dn vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xcm_p1 cm hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xcm_p2 cm_m up vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xcm_p3 cm dn cm_m vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xcmb_n cmb cm vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 as=0.1943 ad=0.1943 ps=1.92 pd=1.92
-xcmb_p cmb cm vdd vdd sky130_fd_pr__pfet_01v8 w=1.34 l=0.15 as=0.3886 ad=0.3886 ps=3.26 pd=3.26
+xcm_n1 cm hold cm_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcm_n2 cm_s up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcm_n3 cm_s dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcm_p1 cm hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcm_p2 cm_m up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcm_p3 cm dn cm_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcmb_n cmb cm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcmb_p cmb cm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * p-side switches
-* 3.4 kohm to vref at ss_hot (switch table), tau 26 ps on 8 fF
-xref_p bot_p p_refb vref vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-* 1.3 kohm to vss, several times faster than the vref side
-xss_p bot_p p_ss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-* 5.9 kohm at vcm, settles within the track time only
-xcm_pn bot_p cm vcm vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
-xcm_pp bot_p cmb vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* 4.6 kohm to vref at ss_hot (switch table), tau 35 ps on 8 fF
+xref_p bot_p p_refb vref vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 as=0.319 ad=0.319 ps=2.78 pd=2.78
+* 2.6 kohm to vss, several times faster than the vref side
+xss_p bot_p p_ss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* 7.4 kohm at vcm, settles within the track time only
+xcm_pn bot_p cm vcm vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 as=0.2755 ad=0.2755 ps=2.48 pd=2.48
+xcm_pp bot_p cmb vcm vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * n-side switches
-* 3.4 kohm to vref at ss_hot (switch table), tau 26 ps on 8 fF
-xref_n bot_n n_refb vref vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-* 1.3 kohm to vss, several times faster than the vref side
-xss_n bot_n n_ss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-* 5.9 kohm at vcm, settles within the track time only
-xcm_nn bot_n cm vcm vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
-xcm_np bot_n cmb vcm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* 4.6 kohm to vref at ss_hot (switch table), tau 35 ps on 8 fF
+xref_n bot_n n_refb vref vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 as=0.319 ad=0.319 ps=2.78 pd=2.78
+* 2.6 kohm to vss, several times faster than the vref side
+xss_n bot_n n_ss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* 7.4 kohm at vcm, settles within the track time only
+xcm_nn bot_n cm vcm vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 as=0.2755 ad=0.2755 ps=2.48 pd=2.48
+xcm_np bot_n cmb vcm vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * wire loads
 cwp_refb p_refb vss 1f

@@ -27,6 +27,11 @@ module dunmerge_logic (
         if (!rst_n) begin
             slot  <= 5'b00001;
             clear <= 1'b1;
+        end else if (slot == '0) begin
+            // Restart a ring that came up empty, since a reset held from time zero
+            // gives a two-state simulator no edge to act on
+            slot  <= 5'b00001;
+            clear <= 1'b1;
         end else begin
             slot  <= {slot[CYCLE2:TRACK1], slot[CYCLE3]};
             clear <= slot[CYCLE3] | slot[TRACK1];
