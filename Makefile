@@ -1,13 +1,25 @@
 # dunmerge build and checks
 BUILD := build
-PYTHON ?= python3
+VENV := $(BUILD)/venv
+PYTHON := $(abspath $(VENV))/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts)
 SHIM_DIR ?= $(or $(TMPDIR),/tmp)/dunmerge-ngspice-src
 
-.PHONY: all logic test signoff adc sizing clean
+.PHONY: all venv logic test adc sizing clean
 
-all: logic
+all: venv logic
+
+# Install the Python packages in a local environment
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 # Patch a copy of d_cosim's Verilator shim
 # The installed shim tests output bits with (1 << i), an int, so bits from 32 up read
@@ -33,12 +45,12 @@ $(BUILD)/dunmerge_logic_cosim.so: rtl/dunmerge_logic.sv rtl/dunmerge_logic_cosim
 	cp $(BUILD)/cosim/dunmerge_logic_cosim.so $@
 
 # Run the converter at typical
-adc: logic
+adc: venv logic
 	$(PYTHON) -m dunmerge.adc_run --corner $(CORNER)
 
 # Run the tests and the sign-off
-test: logic
-	$(PYTHON) -m pytest -q tests
+test: venv logic
+	$(PYTHON) -m pytest -q -rA tests
 	signoff run signoff/dunmerge.toml
 
 # Sweep the sizing tables

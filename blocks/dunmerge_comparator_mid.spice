@@ -3,10 +3,10 @@
 
 * tail and input pairs
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58
-xinap pp inap tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
-xinan pn inan tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
-xinbp pp inbp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
-xinbn pn inbn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16
+xinap pp inap tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
+xinan pn inan tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
+xinbp pp inbp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
+xinbn pn inbn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 
 * cross-coupled latch
 xlnp xp xn pp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
