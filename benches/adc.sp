@@ -4,6 +4,7 @@
 
 .model dunmerge_logic_model d_cosim(simulation="$ROOT/build/dunmerge_logic_cosim.so" delay=440p)
 .include $ROOT/blocks/dunmerge.spice
+.options klu
 
 * supplies and references through their source impedance
 vsupply supply 0 {vdd}
@@ -39,10 +40,10 @@ cpinv dvalid 0 50f
 .control
 set num_threads=1
 save dout5 dout4 dout3 dout2 dout1 dout0 dvalid vdd vcm xadc.trk xadc.trkb
-+ xadc.xdac1.bottom_p7 xadc.xdac1.bottom_n7 xadc.xdac1.bottom_p6 xadc.xdac1.bottom_n6
-+ xadc.xdac2.bottom_p7 xadc.xdac2.bottom_n7 xadc.xdac2.bottom_p6 xadc.xdac2.bottom_n6
++ xadc.xdac1.bot_p_ma xadc.xdac1.bot_n_ma xadc.xdac1.bot_p_mb xadc.xdac1.bot_n_mb
++ xadc.xdac2.bot_p_ma xadc.xdac2.bot_n_ma xadc.xdac2.bot_p_mb xadc.xdac2.bot_n_mb
 + vsupply#branch vreference#branch vcommon#branch
-tran 20p 1650n
+tran 100p 1650n
 
 * write the pin levels of every frame's code
 meas tran supply find v(vdd) at=1n
@@ -78,14 +79,14 @@ echo "common 0.75 50e-9 1650e-9 $&qc_start $&qc_end" >> adc_charge.txt
 
 * time the sampler opening and the first pre-shift move of every frame
 let off_level = supply - 0.2
-let move_1p7 = abs(v(xadc.xdac1.bottom_p7) - v(vcm))
-let move_1n7 = abs(v(xadc.xdac1.bottom_n7) - v(vcm))
-let move_1p6 = abs(v(xadc.xdac1.bottom_p6) - v(vcm))
-let move_1n6 = abs(v(xadc.xdac1.bottom_n6) - v(vcm))
-let move_2p7 = abs(v(xadc.xdac2.bottom_p7) - v(vcm))
-let move_2n7 = abs(v(xadc.xdac2.bottom_n7) - v(vcm))
-let move_2p6 = abs(v(xadc.xdac2.bottom_p6) - v(vcm))
-let move_2n6 = abs(v(xadc.xdac2.bottom_n6) - v(vcm))
+let move_1p7 = abs(v(xadc.xdac1.bot_p_ma) - v(vcm))
+let move_1n7 = abs(v(xadc.xdac1.bot_n_ma) - v(vcm))
+let move_1p6 = abs(v(xadc.xdac1.bot_p_mb) - v(vcm))
+let move_1n6 = abs(v(xadc.xdac1.bot_n_mb) - v(vcm))
+let move_2p7 = abs(v(xadc.xdac2.bot_p_ma) - v(vcm))
+let move_2n7 = abs(v(xadc.xdac2.bot_n_ma) - v(vcm))
+let move_2p6 = abs(v(xadc.xdac2.bot_p_mb) - v(vcm))
+let move_2n6 = abs(v(xadc.xdac2.bot_n_mb) - v(vcm))
 let frame = 2
 while frame < 66
   let start = frame*25n + 5n

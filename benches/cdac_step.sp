@@ -1,5 +1,4 @@
 * DAC step settling, 011 case and its mirror
-.param edge=100p
 
 * logic output stage between source and DAC pin
 .subckt line_driver source_in out vdd vss
@@ -9,7 +8,8 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3
 cwire out vss 5f
 .ends line_driver
 
-* sampler stand-in, open after the first 0.3 ns
+* sampler stand-in
+* It only precharges the top plates to vcm and adds an off switch to their load.
 .subckt sampler_switch in top trk trkb vdd vss
 xn top trk in vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58
 xp top trkb in vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58
@@ -30,7 +30,7 @@ rinput input_in input 50
 vother other_in 0 {vcm}
 rother other_in other 50
 
-* sampler gates
+* sampler gates, open at 0.3 ns and again at 10.3 ns
 vtrk trk_in 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0 8.5n 0 8.6n {vdd} 10.3n {vdd} 10.4n 0)
 rtrk trk_in trk 50
 vtrkb trkb_in 0 pwl(0 0 0.3n 0 0.4n {vdd} 8.5n {vdd} 8.6n 0 10.3n 0 10.4n {vdd})
@@ -42,15 +42,18 @@ xsample_n input topn trk trkb vdd 0 sampler_switch
 * First pass (DAC2 of the 011 case): pre-shift down at 0.5 ns, Ma down to up
 * with X up at 3 ns, Q1 up at 7 ns. Second pass (its mirror in DAC1):
 * reset at 8.5 ns, pre-shift up at 10.5 ns, Ma up to down with X down at 13 ns.
+* Last, up4 rises at 16.5 ns while dn4 is still high, which must leave X where it is.
 vhold hold_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 8.5n 0 8.6n {vdd} 10.5n {vdd} 10.6n 0)
 vup7 up7_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0 8.5n 0 8.6n 0 13n 0 13.1n {vdd})
 vdn7 dn7_src 0 pwl(0 0 3n 0 3.1n {vdd} 8.5n {vdd} 8.6n {vdd} 13n {vdd} 13.1n 0)
 vup6 up6_src 0 pwl(0 {vdd} 8.5n {vdd} 8.6n 0)
 vdn6 dn6_src 0 pwl(0 0 8.5n 0 8.6n {vdd})
-vup4 up4_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0 8.5n 0 8.6n {vdd})
+vup4 up4_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0 8.5n 0 8.6n {vdd} 16.5n {vdd} 16.6n 0)
 vdn4 dn4_src 0 pwl(0 {vdd} 13n {vdd} 13.1n 0)
 vup2 up2_src 0 pwl(0 {vdd} 7n {vdd} 7.1n 0 8.5n 0 8.6n {vdd})
 vlow low_src 0 {vdd}
+
+* line drivers, one shared by the lines held low
 xhold hold_src hold vdd 0 line_driver
 xup7 up7_src up7 vdd 0 line_driver
 xdn7 dn7_src dn7 vdd 0 line_driver
@@ -62,17 +65,8 @@ xup2 up2_src up2 vdd 0 line_driver
 xlow low_src low vdd 0 line_driver
 
 * DAC under test
-xdac topp topn up7 up6 up5 up4 up3 up2 up1 up0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 hold vref vcm vdd_dac 0
+xdac topp topn up7 up6 low up4 low up2 low low dn7 dn6 low dn4 low low low low hold vref vcm vdd_dac 0
 + dunmerge_cdac
-rup5 up5 low 1
-rup3 up3 low 1
-rup1 up1 low 1
-rup0 up0 low 1
-rdn5 dn5 low 1
-rdn3 dn3 low 1
-rdn2 dn2 low 1
-rdn1 dn1 low 1
-rdn0 dn0 low 1
 
 * comparator gates on the top plates, clocks held low
 xouter topp topn 0 outer_p outer_n vdd 0 dunmerge_comparator
@@ -85,7 +79,7 @@ cload_middle_n middle_n 0 10f
 .control
 set num_threads=1
 save topp topn up7 dn7 up2 vref vdd i(vref_source) i(vdac_supply)
-tran 5p 16.3n
+tran 5p 17.5n
 
 meas tran supply find v(vdd) at=0.2n
 let half = supply/2
@@ -112,18 +106,27 @@ if start > 0 & last_out > start
   echo "settle_dac2_ns = $&settle_dac2_ns"
 end
 
-* step size and Vref charge
+* pre-shift size, zero if hold failed to hold the drivers back
+meas tran idle find diff at=0.45n
 meas tran before find diff at=2.95n
+let preshift_lsb = (before - idle)/lsb
+echo "preshift_lsb = $&preshift_lsb"
+
+* step size and Vref charge
 let step_lsb = (final - before)/lsb
 echo "step_dac2_lsb = $&step_lsb"
 meas tran charge_ref integ i(vref_source) from=2.95n to=6.95n
 let vref_charge_pc = -charge_ref*1e12
 echo "vref_charge_pc = $&vref_charge_pc"
-meas tran ref_before find v(vref) at=2.95n
-meas tran ref_next find v(vref) at=$&final_at
-let vref_droop_mv = (ref_before - ref_next)*1e3
-echo "vref_droop_mv = $&vref_droop_mv"
 meas tran ref_idle find v(vref) at=0.45n
+meas tran ref_next find v(vref) at=$&final_at
+let vref_droop_mv = (ref_idle - ref_next)*1e3
+echo "vref_droop_mv = $&vref_droop_mv"
+
+* pre-shift draw and the Vref left at the first comparison
+meas tran preshift_ref integ i(vref_source) from=0.45n to=2.95n
+let preshift_charge_pc = -preshift_ref*1e12
+echo "preshift_charge_pc = $&preshift_charge_pc"
 meas tran ref_compare find v(vref) at=2.95n
 let preshift_droop_mv = (ref_idle - ref_compare)*1e3
 echo "preshift_droop_mv = $&preshift_droop_mv"
@@ -152,6 +155,12 @@ if start > 0 & last_out > start & mirror_start > 0 & mirror_out > mirror_start
   end
   echo "settle_ns = $&settle_ns"
 end
+
+* both lines high opens the X switches, so the plates hold
+meas tran held_before find diff at=16.45n
+meas tran held_after find diff at=17.45n
+let both_high_mv = (held_after - held_before)*1e3
+echo "both_high_mv = $&both_high_mv"
 
 * driver charge over the first pass, as power for two DACs at 40 MS/s
 meas tran charge_dac integ i(vdac_supply) from=0.3n to=8.45n

@@ -3,6 +3,7 @@
 
 .model dunmerge_logic_model d_cosim(simulation="$ROOT/build/dunmerge_logic_cosim.so" delay=440p)
 .include $ROOT/blocks/dunmerge.spice
+.options klu
 
 * supplies, references, clock and reset
 vsupply supply 0 {vdd}
@@ -12,53 +13,37 @@ vcommon common 0 {vcm}
 vclock clock 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
 vreset reset 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 1n 0 1.1n {vdd})
 
-* 011 case: 10 mV below the middle threshold, so c1 is high and c2, c3 low
-vlow_p low_p 0 {vcm-offset/2}
-vlow_n low_n 0 {vcm+offset/2}
-rlow_p low_p low_inp 50
-rlow_n low_n low_inn 50
-rref_low reference low_vref 50
-rcm_low common low_vcm 50
-rclk_low clock low_clk 50
-rrst_low reset low_rst 50
-xlow low_inp low_inn low_clk low_rst low_vref low_vcm
-+ low_d5 low_d4 low_d3 low_d2 low_d1 low_d0 low_dv vdd 0 dunmerge
-
-* mirror: 10 mV above the middle threshold, so c1 and c2 are high
-vhigh_p high_p 0 {vcm+offset/2}
-vhigh_n high_n 0 {vcm-offset/2}
-rhigh_p high_p high_inp 50
-rhigh_n high_n high_inn 50
-rref_high reference high_vref 50
-rcm_high common high_vcm 50
-rclk_high clock high_clk 50
-rrst_high reset high_rst 50
-xhigh high_inp high_inn high_clk high_rst high_vref high_vcm
-+ high_d5 high_d4 high_d3 high_d2 high_d1 high_d0 high_dv vdd 0 dunmerge
+* input: the 011 case in frame 0, the mirror in frame 1
+* The 011 case sits 10 mV below the middle threshold (c1 high, c2 and c3 low), the
+* mirror 10 mV above it (c1 and c2 high). The step falls inside frame 1's tracking.
+* One converter serves both cases, because d_cosim's Verilator shim keeps static state
+* and crashes with two instances of one library.
+vinput_p input_p 0 pwl(0 {vcm-offset/2} 24n {vcm-offset/2} 24.1n {vcm+offset/2})
+vinput_n input_n 0 pwl(0 {vcm+offset/2} 24n {vcm+offset/2} 24.1n {vcm-offset/2})
+rinput_p input_p vinp 50
+rinput_n input_n vinn 50
+rreference reference vref 50
+rcommon common vcm 50
+rclock clock clk 50
+rreset reset rst_n 50
+xadc vinp vinn clk rst_n vref vcm dout5 dout4 dout3 dout2 dout1 dout0 dvalid vdd 0 dunmerge
 
 * output pin loads
-cl5 low_d5 0 50f
-cl4 low_d4 0 50f
-cl3 low_d3 0 50f
-cl2 low_d2 0 50f
-cl1 low_d1 0 50f
-cl0 low_d0 0 50f
-clv low_dv 0 50f
-ch5 high_d5 0 50f
-ch4 high_d4 0 50f
-ch3 high_d3 0 50f
-ch2 high_d2 0 50f
-ch1 high_d1 0 50f
-ch0 high_d0 0 50f
-chv high_dv 0 50f
+cpin5 dout5 0 50f
+cpin4 dout4 0 50f
+cpin3 dout3 0 50f
+cpin2 dout2 0 50f
+cpin1 dout1 0 50f
+cpin0 dout0 0 50f
+cpinv dvalid 0 50f
 
 .control
 set num_threads=1
-save vdd xlow.cmpclk xhigh.cmpclk
-+ xlow.top1p xlow.top1n xlow.top2p xlow.top2n xhigh.top1p xhigh.top1n xhigh.top2p xhigh.top2n
-+ xlow.dp0 xlow.dn0 xlow.dp1 xlow.dn1 xlow.dp2 xlow.dn2
-+ xhigh.dp0 xhigh.dn0 xhigh.dp1 xhigh.dn1 xhigh.dp2 xhigh.dn2
-tran 5p 15.2n
+save vdd xadc.cmpclk xadc.top1p xadc.top1n xadc.top2p xadc.top2n
++ xadc.dp0 xadc.dn0 xadc.dp1 xadc.dn1 xadc.dp2 xadc.dn2
+tran 50p 40.5n
+let top1 = v(xadc.top1p) - v(xadc.top1n)
+let top2 = v(xadc.top2p) - v(xadc.top2n)
 
 meas tran supply find v(vdd) at=1n
 let half = supply/2
@@ -66,16 +51,21 @@ let worst = -1
 let failures = 0
 let mirror = 0
 foreach case low high
+  let origin = mirror*25n
+  let window_start = origin + 10n
+  let window_stop = origin + 12.4n
+  let edge_search = origin + 12.5n
+  let before_at = origin + 7.2n
+  let after_at = origin + 9.9n
   * check the decisions: c1 high in both, c2 high only in the mirror, c3 low
-  meas tran c1 max v(x{$case}.dp0) from=10n to=12.4n
-  meas tran c2_hi max v(x{$case}.dp1) from=10n to=12.4n
-  meas tran c2_lo max v(x{$case}.dn1) from=10n to=12.4n
-  meas tran c3 max v(x{$case}.dn2) from=10n to=12.4n
+  meas tran c1 max v(xadc.dp0) from=$&window_start to=$&window_stop
+  meas tran c2_hi max v(xadc.dp1) from=$&window_start to=$&window_stop
+  meas tran c2_lo max v(xadc.dn1) from=$&window_start to=$&window_stop
+  meas tran c3 max v(xadc.dn2) from=$&window_start to=$&window_stop
   let c2_wanted = c2_lo
   if mirror = 1
     let c2_wanted = c2_hi
   end
-  let mirror = mirror + 1
   if c1 < half | c3 < half | c2_wanted < half
     echo "case $case decided wrongly"
     let failures = failures + 1
@@ -85,17 +75,17 @@ foreach case low high
   let last_rail = 0
   foreach rail dp0 dn0 dp1 dn1 dp2 dn2
     let crossing = -1
-    meas tran crossing when v(x{$case}.$rail)=$&half rise=1 from=10n to=12.4n
+    meas tran crossing when v(xadc.$rail)=$&half rise=1 from=$&window_start to=$&window_stop
     if crossing > last_rail
       let last_rail = crossing
     end
   end
-  meas tran next_edge when v(x{$case}.cmpclk)=$&half rise=1 from=12.5n
+  meas tran next_edge when v(xadc.cmpclk)=$&half rise=1 from=$&edge_search
   let settled_at = next_edge - 50p
 
   * measure the LSB from the pre-shift of DAC1
-  meas tran before find v(x{$case}.top1p,x{$case}.top1n) at=7.2n
-  meas tran after find v(x{$case}.top1p,x{$case}.top1n) at=9.9n
+  meas tran before find top1 at=$&before_at
+  meas tran after find top1 at=$&after_at
   let lsb = (after - before)/16
   let quarter = abs(lsb)/4
   let lsb_case_mv = lsb*1e3
@@ -103,8 +93,8 @@ foreach case low high
 
   * time each DAC into a quarter LSB of its value before the next edge
   foreach dac 1 2
-    meas tran final find v(x{$case}.top{$dac}p,x{$case}.top{$dac}n) at=$&settled_at
-    let error = abs(v(x{$case}.top{$dac}p) - v(x{$case}.top{$dac}n) - final)
+    meas tran final find top{$dac} at=$&settled_at
+    let error = abs(top{$dac} - final)
     let leaving = -1
     meas tran leaving when error=$&quarter fall=last from=$&last_rail to=$&settled_at
     if leaving < last_rail
@@ -118,6 +108,7 @@ foreach case low high
       end
     end
   end
+  let mirror = mirror + 1
 end
 
 if failures = 0

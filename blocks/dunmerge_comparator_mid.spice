@@ -2,26 +2,36 @@
 .subckt dunmerge_comparator_mid inap inan inbp inbn clk dp dn vdd vss
 
 * tail and input pairs
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58
-xinap pp inap tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
-xinan pn inan tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
-xinbp pp inbp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
-xinbn pn inbn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 as=1.74 ad=1.16 ps=13.74 pd=9.16 $ 100 ohm (switch table), tail under 20 mV at the pairs' peak current
+xinap pp inap tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58 $ pair A decides alone in cycle 1 (B at 0.46 V carries under 0.1 uA/um at ss_cold, lvt table), 12 um2 for 4.5 mV offset sigma
+xinan pn inan tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58
+xinbp pp inbp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58
+xinbn pn inbn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58
+
+* kickback neutralisation
+* Each top plate carries one gate of this comparator, on pp or on pn alone. When the other pair
+* has a large input, pp and pn fall at different rates and the plate pair of an outer comparator
+* is kicked apart by about 9 mV. A device of 0.3 of the width with drain and source on the
+* opposite node evens each plate's coupling to pp and pn, which leaves about 1 mV.
+xkap pn inap pn vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 as=1.044 ad=1.044 ps=7.78 pd=7.78
+xkan pp inan pp vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 as=1.044 ad=1.044 ps=7.78 pd=7.78
+xkbp pn inbp pn vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 as=1.044 ad=1.044 ps=7.78 pd=7.78
+xkbn pp inbn pp vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 as=1.044 ad=1.044 ps=7.78 pd=7.78
 
 * cross-coupled latch
-xlnp xp xn pp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlnp xp xn pp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ minimum length for regeneration, ft 46 GHz at 0.8 V (gm/ID table)
 xlnn xn xp pn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlpp xp xn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlpp xp xn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ ft 7 GHz at 0.8 V (gm/ID table), pulls the winning node up past the output threshold
 xlpn xn xp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * reset switches
-xrxp xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrxp xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 4.7 kohm at 1.5 V (switch table), tau 50 ps on 10 fF in a 2.5 ns reset
 xrxn xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrpp pp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrpn pn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * output inverters
-xonp dp xp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xonp dp xp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ about 80 ps into 10 fF at ss_hot (delay table)
 xopp dp xp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xonn dn xn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xopn dn xn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -2,8 +2,9 @@
 .subckt dunmerge_decap vref vcm vss
 
 * vref, 4 x 5.0 pF
-* 20 pF holds the 0.12 pC pre-shift draw to 6 mV, and the 50 ohm source
-* brings that back to under 0.5 mV by the next comparison (tau 1 ns).
+* The pre-shift of both DACs draws about 0.23 pC. 20 pF holds the dip to 12 mV,
+* and the 50 ohm source brings it back to about 2 mV, under LSB/8, by the first
+* comparison 2.5 ns later (tau 1 ns, cdac_step bench).
 * Gate on vref in strong inversion, 7.9 fF/um2 at 1.5 V (AC sweep, every corner).
 * Channel length 4 um keeps the distributed channel resistance near 50 ps.
 xref1 vss vref vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=16 as=26.1 ad=23.2 ps=185.2 pd=164.6

@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from dunmerge import kit  # noqa: E402
 
-DEVICES = ("nfet_01v8", "pfet_01v8")
+DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")
 CORNERS = ("tt", "ss_cold")
 LENGTHS_UM = (0.15, 0.25, 0.5, 1.0)
 WIDTH_UM = 4.0

@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+"""Capacitive DAC netlist generator."""
+import csv
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GROUPS = [("ma", 8, True), ("mb", 8, True), ("y", 8, False), ("x", 4, False),
+          ("p", 2, False), ("q1", 1, False), ("q2", 2, False), ("r", 4, False)]
+
+# driver classes by group size: switch widths, then decode gate widths (NMOS, PMOS)
+SIZES = {
+    8: dict(wref=9.0, wss=3.0, wcm_n=10.5, wcm_p=3.6, nand_n=1.3, nand_p=1.1, n3_n=2.6, n3_p=1.3,
+            nor_n=0.8, nor_p=3.2, oai_n=2.6, oai_p=2.6, inv_n=1.1, inv_p=2.2),
+    4: dict(wref=4.5, wss=1.5, wcm_n=5.3, wcm_p=1.8, nand_n=0.8, nand_p=0.65, n3_n=1.3, n3_p=0.8,
+            nor_n=0.55, nor_p=1.6, oai_n=1.3, oai_p=1.3, inv_n=0.55, inv_p=1.1),
+    2: dict(wref=2.25, wss=0.75, wcm_n=2.7, wcm_p=0.9, nand_n=0.55, nand_p=0.55, n3_n=0.8,
+            n3_p=0.55, nor_n=0.55, nor_p=0.8, oai_n=0.8, oai_p=0.8, inv_n=0.55, inv_p=1.1),
+    1: dict(wref=1.1, wss=0.42, wcm_n=1.3, wcm_p=0.5, nand_n=0.42, nand_p=0.42, n3_n=0.42,
+            n3_p=0.42, nor_n=0.42, nor_p=0.42, oai_n=0.42, oai_p=0.42, inv_n=0.42, inv_p=0.84),
+}
+CU = 9.5
+C_TOP = 420.0
+RON = {"ref": 5094, "ss": 1099, "cm": 7046}
+CGG = {"nfet": 1.1, "pfet": 1.3}
+
+
+def delay_ps(wn, load):
+    """Inverter delay at ss_hot for the nearest table width at or below wn."""
+    path = os.path.join(ROOT, "sizing/tables/delay_ss_hot.csv")
+    with open(path) as handle:
+        rows = [r for r in csv.DictReader(line for line in handle if not line.startswith("#"))]
+    widths = sorted({float(r["wn_um"]) for r in rows})
+    width = max([w for w in widths if w <= wn + 1e-9] or widths[:1])
+    points = sorted((float(r["load_ff"]), float(r["tp_ps"])) for r in rows
+                    if float(r["wn_um"]) == width)
+    for (l0, t0), (l1, t1) in zip(points, points[1:]):
+        if load <= l1:
+            return width, t0 + (t1 - t0) * (load - l0) / (l1 - l0)
+    return width, points[-1][1]
+
+
+def mos(name, d, g, s, b, kind, w, l=0.15):
+    if w > 2.5:
+        wf = w / 2
+        geo = (f"nf=2 as={2*0.29*wf:.4g} ad={0.29*wf:.4g} "
+               f"ps={4*(wf+0.29):.4g} pd={2*(wf+0.29):.4g}")
+    else:
+        geo = f"as={0.29*w:.4g} ad={0.29*w:.4g} ps={2*(w+0.29):.4g} pd={2*(w+0.29):.4g}"
+    return f"x{name} {d} {g} {s} {b} sky130_fd_pr__{kind}_01v8 w={w:g} l={l:g} {geo}"
+
+
+def gate_reason(kind, equivalent, load):
+    if equivalent < 0.42:
+        return f"* near-minimum widths, {load:.0f} fF load"
+    width, tp = delay_ps(equivalent, load)
+    return (f"* {kind} acts as a {equivalent:.2g} um inverter, {tp:.0f} ps into "
+            f"{load:.0f} fF at ss_hot (delay table, {width:g} um row)")
+
+
+def driver(units):
+    s = SIZES[units]
+    group = units * CU
+    series = group * (1 - group / C_TOP)
+    ref_load = s["wref"] * CGG["pfet"] + 1
+    ss_load = s["wss"] * CGG["nfet"] + 1
+    cm_load = s["wcm_n"] * CGG["nfet"] + s["inv_n"] + s["inv_p"] + 1
+    out = [f".subckt dunmerge_cdac_driver{units} up dn hold bot_p bot_n vref vcm vdd vss", ""]
+
+    out.append("* gate up and dn with hold")
+    out.append(gate_reason("Stack of two", s["nand_n"] / 2,
+                           s["n3_n"] + s["n3_p"] + s["nor_n"] + s["nor_p"] + 1))
+    for sig, inv in (("up", "upb"), ("dn", "dnb")):
+        out.append(mos(f"{inv}_n1", inv, sig, f"{inv}_s", "vss", "nfet", s["nand_n"]))
+        out.append(mos(f"{inv}_n2", f"{inv}_s", "hold", "vss", "vss", "nfet", s["nand_n"]))
+        out.append(mos(f"{inv}_p1", inv, sig, "vdd", "vdd", "pfet", s["nand_p"]))
+        out.append(mos(f"{inv}_p2", inv, "hold", "vdd", "vdd", "pfet", s["nand_p"]))
+    out.append("")
+
+    for side, here, there, thereb in (("p", "up", "dn", "dnb"), ("n", "dn", "up", "upb")):
+        out.append(f"* {side}-side vref gate, low for {here} and not {there}")
+        out.append(gate_reason("Stack of three", s["n3_n"] / 3, ref_load))
+        g = f"{side}_refb"
+        out.append(mos(f"{g}_n1", g, here, f"{g}_s1", "vss", "nfet", s["n3_n"]))
+        out.append(mos(f"{g}_n2", f"{g}_s1", "hold", f"{g}_s2", "vss", "nfet", s["n3_n"]))
+        out.append(mos(f"{g}_n3", f"{g}_s2", thereb, "vss", "vss", "nfet", s["n3_n"]))
+        out.append(mos(f"{g}_p1", g, here, "vdd", "vdd", "pfet", s["n3_p"]))
+        out.append(mos(f"{g}_p2", g, "hold", "vdd", "vdd", "pfet", s["n3_p"]))
+        out.append(mos(f"{g}_p3", g, thereb, "vdd", "vdd", "pfet", s["n3_p"]))
+        out.append("")
+        out.append(f"* {side}-side vss gate, high for {there} and not {here}")
+        out.append(gate_reason("PMOS stack", s["nor_p"] / 4, ss_load))
+        g = f"{side}_ss"
+        out.append(mos(f"{g}_n1", g, thereb, "vss", "vss", "nfet", s["nor_n"]))
+        out.append(mos(f"{g}_n2", g, here, "vss", "vss", "nfet", s["nor_n"]))
+        out.append(mos(f"{g}_p1", f"{g}_s", thereb, "vdd", "vdd", "pfet", s["nor_p"]))
+        out.append(mos(f"{g}_p2", g, here, f"{g}_s", "vdd", "pfet", s["nor_p"]))
+        out.append("")
+
+    out.append("* vcm gates, off while either line is high")
+    out.append("* One stage from up and dn, so the vcm switch opens as the vref switch closes.")
+    out.append(gate_reason("Pull-down stack", s["oai_n"] / 2, cm_load))
+    out.append(mos("cm_n1", "cm", "hold", "cm_s", "vss", "nfet", s["oai_n"]))
+    out.append(mos("cm_n2", "cm_s", "up", "vss", "vss", "nfet", s["oai_n"]))
+    out.append(mos("cm_n3", "cm_s", "dn", "vss", "vss", "nfet", s["oai_n"]))
+    out.append(mos("cm_p1", "cm", "hold", "vdd", "vdd", "pfet", s["oai_p"]))
+    out.append(mos("cm_p2", "cm_m", "up", "vdd", "vdd", "pfet", s["oai_p"]))
+    out.append(mos("cm_p3", "cm", "dn", "cm_m", "vdd", "pfet", s["oai_p"]))
+    out.append(mos("cmb_n", "cmb", "cm", "vss", "vss", "nfet", s["inv_n"]))
+    out.append(mos("cmb_p", "cmb", "cm", "vdd", "vdd", "pfet", s["inv_p"]))
+    out.append("")
+
+    r_ref = RON["ref"] / s["wref"]
+    r_ss = RON["ss"] / s["wss"]
+    r_cm = RON["cm"] / s["wcm_n"]
+    for side in ("p", "n"):
+        out.append(f"* {side}-side switches")
+        out.append(f"* {r_ref/1000:.2g} kohm to vref at ss_hot (switch table), "
+                   f"tau {r_ref*series*1e-3:.0f} ps on {series:.0f} fF")
+        out.append(mos(f"ref_{side}", f"bot_{side}", f"{side}_refb", "vref", "vdd", "pfet",
+                       s["wref"]))
+        out.append(f"* {r_ss/1000:.2g} kohm to vss, tau {r_ss*series*1e-3:.0f} ps")
+        out.append(mos(f"ss_{side}", f"bot_{side}", f"{side}_ss", "vss", "vss", "nfet", s["wss"]))
+        out.append(f"* {r_cm/1000:.2g} kohm at vcm, tau {r_cm*series*1e-3:.0f} ps")
+        out.append("* Plates held at vcm absorb each top-plate step through this switch, so it is")
+        out.append("* as strong as the vref side. It sets the settling tail at ss_cold.")
+        out.append(mos(f"cm_{side}n", f"bot_{side}", "cm", "vcm", "vss", "nfet", s["wcm_n"]))
+        out.append(mos(f"cm_{side}p", f"bot_{side}", "cmb", "vcm", "vdd", "pfet", s["wcm_p"]))
+        out.append("")
+
+    out.append("* wire loads")
+    for name in ("p_refb", "n_refb", "p_ss", "n_ss", "cm", "cmb"):
+        out.append(f"cw{name} {name} vss 1f")
+    out.append(f".ends dunmerge_cdac_driver{units}")
+    return out
+
+
+def main():
+    lines = ["* Capacitive DAC",
+             "* generated by blocks/generate_cdac.py; edit the generator, not this file", ""]
+    for units in (8, 4, 2, 1):
+        lines += driver(units) + [""]
+    ups = " ".join(f"up{i}" for i in range(7, -1, -1))
+    dns = " ".join(f"dn{i}" for i in range(7, -1, -1))
+    lines.append(f".subckt dunmerge_cdac topp topn {ups}")
+    lines.append(f"+ {dns} hold vref vcm vdd vss")
+    lines.append("")
+    lines.append("* bottom-plate drivers")
+    lines.append("* Ma and Mb move only while hold is high and sit at vcm otherwise, so the other")
+    lines.append("* drivers tie hold to vdd. Up and dn high together open every switch of the line,")
+    lines.append("* and its plates float at their last level with no path between vref, vcm and vss.")
+    for index, (name, units, held) in zip(range(7, -1, -1), GROUPS):
+        gate = "hold" if held else "vdd"
+        lines.append(f"xdrive_{name} up{index} dn{index} {gate} bot_p_{name} bot_n_{name} "
+                     f"vref vcm vdd vss dunmerge_cdac_driver{units}")
+    lines.append("")
+    for side in ("p", "n"):
+        lines.append(f"* {side}-side units")
+        for name, units, _ in GROUPS:
+            for k in range(1, units + 1):
+                lines.append(f"xc{side}_{name}_{k} top{side} bot_{side}_{name} "
+                             f"sky130_fd_pr__cap_mim_m3_1 w=2 l=2")
+        lines.append("")
+    lines.append("* dummy ring and fill")
+    lines.append("* Both plates of every dummy are on vss, so they carry no signal charge.")
+    for side in ("p", "n"):
+        for k in range(1, 24):
+            lines.append(f"xd{side}_{k} vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2")
+    lines.append("")
+    lines.append("* wire loads")
+    lines.append("* top plates, 10% of 37 units")
+    lines.append("cwtopp topp vss 35f")
+    lines.append("cwtopn topn vss 35f")
+    for side in ("p", "n"):
+        for name, units, _ in GROUPS:
+            lines.append(f"cwbot_{side}_{name} bot_{side}_{name} vss {1 + 0.5*units:g}f")
+    lines.append(".ends dunmerge_cdac")
+    path = os.path.join(ROOT, "blocks", "dunmerge_cdac.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
