@@ -43,7 +43,7 @@ save dout5 dout4 dout3 dout2 dout1 dout0 dvalid vdd vcm xadc.trk xadc.trkb
 + xadc.xdac1.bot_p_ma xadc.xdac1.bot_n_ma xadc.xdac1.bot_p_mb xadc.xdac1.bot_n_mb
 + xadc.xdac2.bot_p_ma xadc.xdac2.bot_n_ma xadc.xdac2.bot_p_mb xadc.xdac2.bot_n_mb
 + vsupply#branch vreference#branch vcommon#branch
-tran 100p 1650n
+tran 500p 1650n
 
 * write the pin levels of every frame's code
 meas tran supply find v(vdd) at=1n

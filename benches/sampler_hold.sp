@@ -1,5 +1,5 @@
 * Sampler hold drift
-.param edge=100p open=7.5n move=7.8n swing=0.59 over=1.122 settle=9n finish=22.5n
+.param edge=100p open=7.5n move=7.8n swing=0.59 over=1.122 reach=0.01 settle=9n finish=22.5n
 
 * eight DAC units
 .subckt units8 top bottom
@@ -57,9 +57,11 @@ vshift_high shift_high_source 0 pwl(0 {vdd} {move} {vdd} {move+edge} 0)
 rshift_high shift_high_source shift_high 50
 
 * inputs: each sampled plate sees the opposite extreme while it is held
-vin_low_fs in_low_fs_source 0 pwl(0 {vcm-swing} {move} {vcm-swing} {move+1n} {vcm+swing})
+* Sample the low plates 10 mV beyond their extremes so that, with the kit's 9.25 fF unit and the
+* comparators' gate load, the held plates reach -0.14 V and -0.21 V.
+vin_low_fs in_low_fs_source 0 pwl(0 {vcm-swing-reach} {move} {vcm-swing-reach} {move+1n} {vcm+swing})
 rin_low_fs in_low_fs_source in_low_fs 50
-vin_low_over in_low_over_source 0 pwl(0 {vcm-swing*over} {move} {vcm-swing*over} {move+1n} {vcm+swing*over})
+vin_low_over in_low_over_source 0 pwl(0 {vcm-swing*over-reach} {move} {vcm-swing*over-reach} {move+1n} {vcm+swing*over})
 rin_low_over in_low_over_source in_low_over 50
 vin_high_fs in_high_fs_source 0 pwl(0 {vcm+swing} {move} {vcm+swing} {move+1n} {vcm-swing})
 rin_high_fs in_high_fs_source in_high_fs 50

@@ -9,12 +9,12 @@ xlocal_n lclk clock_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 
 xlocal_p lclk clock_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 * comparator clock, gated by hold
-xgate_na cmpclk_bar lclk gate_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pair at 2 um falls like a 1 um inverter, 100 ps into the 15 fF last stage
-xgate_nb gate_stack hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xgate_pa cmpclk_bar lclk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xgate_pb cmpclk_bar hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xcmpclk_n cmpclk cmpclk_bar vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 as=0.87 ad=0.435 ps=7.16 pd=3.58 $ PMOS 10 um: 100 ps rise (10-90%) at ss_cold into 70 fF of three comparator clocks and wire
-xcmpclk_p cmpclk cmpclk_bar vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58
+xgate_na cmpclk_bar lclk gate_stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ series pair at 3 um falls like a 1.5 um inverter, 90 ps into the 25 fF last stage
+xgate_nb gate_stack hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xgate_pa cmpclk_bar lclk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xgate_pb cmpclk_bar hold vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xcmpclk_n cmpclk cmpclk_bar vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ PMOS 14 um: 100 ps rise (10-90%) at ss_cold into 85 fF of three comparator clocks (tail w=8) and wire
+xcmpclk_p cmpclk cmpclk_bar vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 as=4.06 ad=2.03 ps=29.16 pd=14.58
 
 * sampler gate drivers
 xtrack_n track_bar trkin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ shared first stage, 25 fF of gates
