@@ -1,5 +1,5 @@
 * dunmerge converter record at 17/64 of the sample rate
-.param fs=40e6 fin={17/64*fs} amplitude=1.00 phase=0
+.param fs=40e6 fin={17/64*fs} amplitude=0.84 phase=0
 .param frames=66
 
 .model dunmerge_logic_model d_cosim(simulation="$ROOT/build/dunmerge_logic_cosim.so" delay=440p)
@@ -78,6 +78,8 @@ echo "reference 1.5 50e-9 1650e-9 $&qr_start $&qr_end" >> adc_charge.txt
 echo "common 0.75 50e-9 1650e-9 $&qc_start $&qc_end" >> adc_charge.txt
 
 * time the sampler opening and the first pre-shift move of every frame
+* A plate's move is its last departure by 10 mV before the first comparison, because
+* the sampler's turn-off kick can push a plate 10 mV off vcm for a moment.
 let off_level = supply - 0.2
 let move_1p7 = abs(v(xadc.xdac1.bot_p_ma) - v(vcm))
 let move_1n7 = abs(v(xadc.xdac1.bot_n_ma) - v(vcm))
@@ -90,6 +92,7 @@ let move_2n6 = abs(v(xadc.xdac2.bot_n_mb) - v(vcm))
 let frame = 2
 while frame < 66
   let start = frame*25n + 5n
+  let stop = frame*25n + 10n
   let t_gate_n = -1
   let t_gate_p = -1
   meas tran t_gate_n when v(xadc.trk)=0.2 fall=1 from=$&start
@@ -97,7 +100,7 @@ while frame < 66
   let first = 1
   foreach plate 1p7 1n7 1p6 1n6 2p7 2n7 2p6 2n6
     let t_move = -1
-    meas tran t_move when move_$plate=0.01 rise=1 from=$&start
+    meas tran t_move when move_$plate=0.01 rise=last from=$&start to=$&stop
     if t_move > 0 & t_move < first
       let first = t_move
     end

@@ -11,9 +11,13 @@ RECORD_FRAMES = 64
 WARM_UP_FRAMES = 2
 SIGNAL_BIN = 17
 
-# Nominal sampling instant in a frame and LSB at typical, for the ideal-quantiser test
-SAMPLE_TIME_S = 8.2e-9
-LSB_V = 36.9e-3
+# Sampling instant in a frame and effective LSB at typical, for the ideal-quantiser test
+# Both come from the adc run at typical on the schematic: its sample_time_ns and lsb_mv.
+SAMPLE_TIME_S = 8.53e-9
+LSB_V = 29.1e-3
+
+# Differential input amplitude of the adc deck, for the effective LSB
+INPUT_AMPLITUDE_V = 0.84
 
 
 def codes(folder, vdd):
@@ -41,9 +45,26 @@ def codes_from_file(path, vdd):
 
 def power_mw(folder):
     """Return the analog power from the charge each source gave over whole frames."""
-    table = spectrum.read_table(os.path.join(folder, "adc_charge.txt"), 5)
-    if len(table) != 3:
-        raise ValueError("adc_charge.txt must hold supply, reference and common rows")
+    path = os.path.join(folder, "adc_charge.txt")
+    names = []
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 6:
+                raise ValueError(f"{path}:{number}: expected 6 fields, got {len(fields)}")
+            names.append(fields[0])
+            try:
+                rows.append([float(field) for field in fields[1:]])
+            except ValueError as error:
+                raise ValueError(f"{path}:{number}: {error}") from None
+    if sorted(names) != ["common", "reference", "supply"]:
+        raise ValueError(f"{path}: expected supply, reference and common rows, got {names}")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: a value is not finite")
     watts = spectrum.charge_power(volts=table[:, 0], start=table[:, 1], stop=table[:, 2],
                                   charge_start=table[:, 3], charge_stop=table[:, 4])
     return watts * 1e3
@@ -66,8 +87,12 @@ def preshift_gap_ps(folder):
 def figures(folder, vdd):
     """Return every figure of one adc run."""
     gap, sample_time = preshift_gap_ps(folder)
+    recorded = codes(folder, vdd)
+    clipped = np.flatnonzero((recorded == 0) | (recorded == 63))
+    amplitude, _, _ = spectrum.sine_fit(recorded, SIGNAL_BIN, clipped)
     return {
-        "sndr_db": spectrum.sndr_db(codes(folder, vdd), SIGNAL_BIN),
+        "sndr_db": spectrum.sndr_db(recorded, SIGNAL_BIN),
+        "lsb_mv": INPUT_AMPLITUDE_V / amplitude * 1e3,
         "power_mw": power_mw(folder),
         "preshift_gap_ps": gap,
         "sample_time_ns": sample_time,

@@ -65,3 +65,17 @@ def charge_power(volts, start, stop, charge_start, charge_stop):
     if np.any(duration <= 0):
         raise ValueError("a charge window does not move forward in time")
     return float(np.sum(volts * charge / duration))
+
+
+def sine_fit(record, signal_bin, skip=()):
+    """Fit a coherent sine by least squares, returning amplitude, phase in radians and offset."""
+    record = np.asarray(record, dtype=float)
+    n = np.arange(len(record))
+    keep = np.ones(len(record), dtype=bool)
+    keep[list(skip)] = False
+    if keep.sum() < 4:
+        raise ValueError("too few points left to fit a sine")
+    angle = 2 * np.pi * signal_bin * n / len(record)
+    basis = np.vstack([np.sin(angle), np.cos(angle), np.ones(len(record))]).T
+    (sine, cosine, offset), *_ = np.linalg.lstsq(basis[keep], record[keep], rcond=None)
+    return float(np.hypot(sine, cosine)), float(np.arctan2(cosine, sine)), float(offset)

@@ -118,3 +118,18 @@ def test_ideal_quantiser_at_deck_amplitude_and_phase():
         figures.append(figure)
     assert min(figures) >= 36.5 - 0.05
     assert max(figures) <= 39.1 + 0.05
+
+
+def test_sine_fit_known_answer():
+    signal = tone(BIN, 20.0, phase=0.3) + 31.5
+    amplitude, phase, offset = spectrum.sine_fit(signal, BIN)
+    assert amplitude == pytest.approx(20.0, rel=1e-9)
+    assert phase == pytest.approx(0.3, abs=1e-9)
+    assert offset == pytest.approx(31.5, abs=1e-9)
+    clipped = np.clip(signal, 15, 48)
+    skip = np.flatnonzero((clipped <= 15) | (clipped >= 48))
+    assert spectrum.sine_fit(clipped, BIN, skip)[0] == pytest.approx(20.0, rel=1e-9)
+
+
+def test_record_amplitude_matches_deck():
+    assert deck_parameters()["amplitude"] == record.INPUT_AMPLITUDE_V
