@@ -73,9 +73,14 @@ foreach case low high
 
   * take the last rail of cycle 1 and the next evaluation edge
   let last_rail = 0
-  foreach rail dp0 dn0 dp1 dn1 dp2 dn2
+  foreach bit 0 1 2
+    meas tran high_peak max v(xadc.dp{$bit}) from=$&window_start to=$&window_stop
     let crossing = -1
-    meas tran crossing when v(xadc.$rail)=$&half rise=1 from=$&window_start to=$&window_stop
+    if high_peak > half
+      meas tran crossing when v(xadc.dp{$bit})=$&half rise=1 from=$&window_start to=$&window_stop
+    else
+      meas tran crossing when v(xadc.dn{$bit})=$&half rise=1 from=$&window_start to=$&window_stop
+    end
     if crossing > last_rail
       let last_rail = crossing
     end

@@ -13,3 +13,89 @@ with ``1 << i``, a 32-bit shift, so bits 32 to 39 of the 40-bit output vector re
 bits 0 to 7 again. The Makefile now builds the library against a copy of the shim,
 made outside the project in ``$TMPDIR/dunmerge-ngspice-src``, in which the shifts
 are 64-bit, and stops if vlnggen did not compile that copy.
+
+Sequencer stuck after a reset held from time zero
+-------------------------------------------------
+
+The converter produced no frames when ``rst_n`` was low from the start of the
+transient. Verilator is a two-state simulator, so an asynchronous reset that is
+already low at time zero gives ``always_ff @(negedge rst_n)`` no edge, and the
+one-hot slot ring stayed all zero. The ring now restarts itself on the next
+falling clock edge when it is empty, and the benches pulse ``rst_n`` low after
+starting high, as a power-on reset does.
+
+Two co-simulated converters in one deck crash ngspice
+-----------------------------------------------------
+
+The first settling bench placed two converters side by side, one for the 011 case
+and one for its mirror, and ngspice stopped with a segmentation fault. The
+Verilator shim of d_cosim keeps its state in static variables, so two instances of
+one library share it. The bench now runs both cases in one converter, the 011
+case in frame 0 and the mirror in frame 1.
+
+Weak vcm switches set the DAC settling tail
+-------------------------------------------
+
+The first DAC cut settled in 1.0 ns at typical with vcm switches an eighth the
+size of the vref switch. The plates idling at vcm take up each top-plate step
+through that switch. Sizing the vcm switch per unit like the vref switch brought
+the step of the cdac_step bench to 0.52 ns at ss_cold.
+
+Comparator gates load the top plates
+------------------------------------
+
+Each top plate carries one outer and one middle comparator gate. With the LVT
+input pairs that the delay and offset need, this is about 41 fF a plate, so the
+parasitic is near 20% instead of the 10% planned. The LSB at typical is 32.8 mV by
+the DAC step bench and about 29 mV effective in the converter, against 36.9 mV
+planned, and full scale is about ±0.93 V. The adc deck's input amplitude was set
+from the converter's own full scale.
+
+Kickback on floating plates slowed the comparators
+--------------------------------------------------
+
+Standard-Vt input pairs met the delay limit when their inputs were driven through
+50 Ω, but took 1.96 ns at ss_cold once the plates floated as they do in the
+converter. Kickback pulls the plates' common mode down by about 30 mV and cuts the
+overdrive at 0.75 V. LVT input pairs and a tail twice as wide bring the worst delay
+to 1.06 ns at ss_cold.
+
+Middle comparator shifted the outer threshold
+---------------------------------------------
+
+The middle comparator has one gate on each top plate, on one side of its latch
+only. With a large input its two drain nodes fall at different rates and shifted
+the outer comparator's threshold by 9.4 mV. Dummy devices of 0.3 of the pair
+width, with drain and source on the opposite drain node, bring the shift to
+1.2 mV at ss_cold.
+
+Sampler transmission gate hole at ss_cold
+-----------------------------------------
+
+With a standard PMOS the sampler's on-resistance peaked at 8 to 11 kΩ near a
+0.95 V input at ss_cold, where the NMOS is nearly off and the PMOS threshold is
+near 1 V. A low-Vt PMOS brings the peak to 1.4 kΩ. Its length is 0.45 µm because
+a held plate at 1 dB over-range sits above the 1.7 V supply of the slow corners,
+and at 0.35 µm the off PMOS leaked 300 nA there (5.5 mV of drift).
+
+Sampler turn-off kick moved the pre-shift plates
+------------------------------------------------
+
+The first adc run printed a pre-shift gap of -150 ps in half of its frames. When
+the sampler NMOS turns off, its charge kick moves the top plate, and the top plate
+pulls the pre-shift bottom plates about 10 mV off vcm through the MIM units before
+``hold`` rises. The genuine pre-shift moves followed 520 ps after the sampler was
+off. The bench now takes a plate's move as its last departure by 10 mV before the
+first comparison, which a driver that moved early would still show.
+
+Comparator reset kick delays DAC settling
+-----------------------------------------
+
+The settling bench gives 3.2 ns at typical, against 1.5 ns. The DAC itself settles
+in 0.36 ns (cdac_step bench), but each comparator keeps its input pair's channel
+charge while it is latched, and releases it when the clock falls 2 ns after the
+decision. In cycle 1 this moves each DAC's differential top plate by 40 to 60 mV,
+and the input pair's tail node then charges slowly in subthreshold, so the plates
+reach their final value only after about 15 ns. A tail precharge device brought
+the figure to 2.4 ns in a trial run, which is still over the limit. The fix is
+still open.

@@ -23,7 +23,7 @@ def plot_spectrum(codes, path, title):
     full_scale = 32.0
     level = 20 * np.log10(np.maximum(spectrum / full_scale, 1e-6))
     figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
-    axes.stem(np.arange(1, len(level)), level[1:], basefmt=" ")
+    axes.stem(np.arange(1, len(level)), np.maximum(level[1:], -80), basefmt=" ", bottom=-80)
     axes.set_xlabel("bin (fs/64)")
     axes.set_ylabel("dBFS")
     axes.set_ylim(-80, 5)
@@ -38,14 +38,18 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--png", default=os.path.join(ROOT, "build", "adc_spectrum.png"))
+    parser.add_argument("--plot-only", action="store_true",
+                        help="plot the last run's record without simulating again")
     arguments = parser.parse_args()
 
     # Simulate the adc bench
-    print(f"running the adc bench at {arguments.corner}", flush=True)
-    command = ["signoff", "sim", "signoff/dunmerge.toml", "adc", "--corner", arguments.corner]
-    result = subprocess.run(command, cwd=ROOT)
-    if result.returncode != 0:
-        sys.exit(f"signoff sim failed with exit code {result.returncode}")
+    if not arguments.plot_only:
+        print(f"running the adc bench at {arguments.corner}", flush=True)
+        command = ["signoff", "sim", "signoff/dunmerge.toml", "adc", "--corner",
+                   arguments.corner]
+        result = subprocess.run(command, cwd=ROOT)
+        if result.returncode != 0:
+            sys.exit(f"signoff sim failed with exit code {result.returncode}")
 
     # Read the record and plot it
     folder = os.path.join(ROOT, "build", "signoff", "dunmerge.sim.adc", "spec", "adc",
