@@ -60,6 +60,26 @@ def gate_reason(kind, equivalent, load):
             f"{load:.0f} fF at ss_hot (delay table, {width:g} um row)")
 
 
+def switches(s, series, side, ref_gate, ss_gate):
+    """Return the vref, vss and vcm switches of one side of a driver."""
+    r_ref = RON["ref"] / s["wref"]
+    r_ss = RON["ss"] / s["wss"]
+    r_cm = RON["cm"] / s["wcm_n"]
+    return [
+        f"* {side}-side switches",
+        f"* {r_ref/1000:.2g} kohm to vref at ss_hot (switch table), "
+        f"tau {r_ref*series*1e-3:.0f} ps on {series:.0f} fF",
+        mos(f"ref_{side}", f"bot_{side}", ref_gate, "vref", "vdd", "pfet", s["wref"]),
+        f"* {r_ss/1000:.2g} kohm to vss, tau {r_ss*series*1e-3:.0f} ps",
+        mos(f"ss_{side}", f"bot_{side}", ss_gate, "vss", "vss", "nfet", s["wss"]),
+        f"* {r_cm/1000:.2g} kohm at vcm, tau {r_cm*series*1e-3:.0f} ps",
+        "* Plates held at vcm absorb each top-plate step through this switch, so it is",
+        "* as strong as the vref side. It sets the settling tail at ss_cold.",
+        mos(f"cm_{side}n", f"bot_{side}", "cm", "vcm", "vss", "nfet", s["wcm_n"]),
+        mos(f"cm_{side}p", f"bot_{side}", "cmb", "vcm", "vdd", "pfet", s["wcm_p"]),
+    ]
+
+
 def driver(units):
     s = SIZES[units]
     group = units * CU
@@ -112,22 +132,8 @@ def driver(units):
     out.append(mos("cmb_p", "cmb", "cm", "vdd", "vdd", "pfet", s["inv_p"]))
     out.append("")
 
-    r_ref = RON["ref"] / s["wref"]
-    r_ss = RON["ss"] / s["wss"]
-    r_cm = RON["cm"] / s["wcm_n"]
     for side in ("p", "n"):
-        out.append(f"* {side}-side switches")
-        out.append(f"* {r_ref/1000:.2g} kohm to vref at ss_hot (switch table), "
-                   f"tau {r_ref*series*1e-3:.0f} ps on {series:.0f} fF")
-        out.append(mos(f"ref_{side}", f"bot_{side}", f"{side}_refb", "vref", "vdd", "pfet",
-                       s["wref"]))
-        out.append(f"* {r_ss/1000:.2g} kohm to vss, tau {r_ss*series*1e-3:.0f} ps")
-        out.append(mos(f"ss_{side}", f"bot_{side}", f"{side}_ss", "vss", "vss", "nfet", s["wss"]))
-        out.append(f"* {r_cm/1000:.2g} kohm at vcm, tau {r_cm*series*1e-3:.0f} ps")
-        out.append("* Plates held at vcm absorb each top-plate step through this switch, so it is")
-        out.append("* as strong as the vref side. It sets the settling tail at ss_cold.")
-        out.append(mos(f"cm_{side}n", f"bot_{side}", "cm", "vcm", "vss", "nfet", s["wcm_n"]))
-        out.append(mos(f"cm_{side}p", f"bot_{side}", "cmb", "vcm", "vdd", "pfet", s["wcm_p"]))
+        out += switches(s, series, side, f"{side}_refb", f"{side}_ss")
         out.append("")
 
     out.append("* wire loads")
@@ -173,19 +179,8 @@ def plain_driver(units):
     out.append(mos("cmb_p", "cmb", "cm", "vdd", "vdd", "pfet", s["inv_p"]))
     out.append("")
 
-    r_ref = RON["ref"] / s["wref"]
-    r_ss = RON["ss"] / s["wss"]
-    r_cm = RON["cm"] / s["wcm_n"]
     for side, bar, buffered in (("p", "upb", "dnd"), ("n", "dnb", "upd")):
-        out.append(f"* {side}-side switches")
-        out.append(f"* {r_ref/1000:.2g} kohm to vref at ss_hot (switch table), "
-                   f"tau {r_ref*series*1e-3:.0f} ps on {series:.0f} fF")
-        out.append(mos(f"ref_{side}", f"bot_{side}", bar, "vref", "vdd", "pfet", s["wref"]))
-        out.append(f"* {r_ss/1000:.2g} kohm to vss, tau {r_ss*series*1e-3:.0f} ps")
-        out.append(mos(f"ss_{side}", f"bot_{side}", buffered, "vss", "vss", "nfet", s["wss"]))
-        out.append(f"* {r_cm/1000:.2g} kohm at vcm, tau {r_cm*series*1e-3:.0f} ps")
-        out.append(mos(f"cm_{side}n", f"bot_{side}", "cm", "vcm", "vss", "nfet", s["wcm_n"]))
-        out.append(mos(f"cm_{side}p", f"bot_{side}", "cmb", "vcm", "vdd", "pfet", s["wcm_p"]))
+        out += switches(s, series, side, bar, buffered)
         out.append("")
 
     out.append("* wire loads")
