@@ -39,8 +39,8 @@ rtrack track_source trkin 50
 vdata data_source 0 pulse(0 {vdd} {close} {edge} {edge} {frame-edge} {2*frame})
 rdata data_source data 50
 
-xbuffers clkin trkin data 0 data 0 data 0 data lclk cmpclk trk trkb trk trkb hold
-+ do5 do4 do3 do2 do1 do0 dvo vdd_buffers 0 dunmerge_buffers
+xbuffers clkin trkin low_dp low_dn middle_dp middle_dn high_dp high_dn data 0 data 0 data 0 data
++ lclk cmpclk trk trkb trk trkb hold do5 do4 do3 do2 do1 do0 dvo vdd_buffers 0 dunmerge_buffers
 
 * logic input bridge and pin loads
 clclk lclk 0 5f
@@ -78,7 +78,7 @@ xkeep_p bottom hold vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 p
 
 * three comparators on the top plates
 xouter_low top1p top1n cmpclk low_dp low_dn vdd 0 dunmerge_comparator
-xmiddle top1p top1n top2p top2n cmpclk middle_dp middle_dn vdd 0 dunmerge_comparator_mid
+xmiddle top1p top2n top2p top1n cmpclk middle_dp middle_dn vdd 0 dunmerge_comparator_mid
 xouter_high top2p top2n cmpclk high_dp high_dn vdd 0 dunmerge_comparator
 clow_dp low_dp 0 10f
 clow_dn low_dn 0 10f

@@ -4,9 +4,10 @@
 .subckt dunmerge vinp vinn clk rst_n vref vcm dout5 dout4 dout3 dout2 dout1 dout0 dvalid
 + vdd vss
 
-* clock, sampler gates, hold and output pins
+* clock, self-timed comparator reset, sampler gates, hold and output pins
 * The schematic has no wire resistance, so the far ends trks and trkbs are the gate nets.
-xbuffers clk trk_in di5 di4 di3 di2 di1 di0 dvi lclk cmpclk trk trkb trk trkb hold
+xbuffers clk trk_in dp0 dn0 dp1 dn1 dp2 dn2 di5 di4 di3 di2 di1 di0 dvi lclk cmpclk
++ trk trkb trk trkb hold
 + dout5 dout4 dout3 dout2 dout1 dout0 dvalid vdd vss dunmerge_buffers
 
 * samplers, one a top plate

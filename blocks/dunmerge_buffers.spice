@@ -1,6 +1,6 @@
 * Clock, sampler gate and output buffers
-.subckt dunmerge_buffers clkin trkin di5 di4 di3 di2 di1 di0 dvi lclk cmpclk trk trkb trks trkbs hold
-+ do5 do4 do3 do2 do1 do0 dvo vdd vss
+.subckt dunmerge_buffers clkin trkin dp0 dn0 dp1 dn1 dp2 dn2 di5 di4 di3 di2 di1 di0 dvi lclk
++ cmpclk trk trkb trks trkbs hold do5 do4 do3 do2 do1 do0 dvo vdd vss
 
 * clock receiver
 xreceive_n clock_bar clkin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ smallest, the 50 ohm source drives it
@@ -8,11 +8,53 @@ xreceive_p clock_bar clkin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24
 xlocal_n lclk clock_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 90 ps into 10 fF and the NAND (delay table, 0.84 um)
 xlocal_p lclk clock_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
-* comparator clock, gated by hold
-xgate_na cmpclk_bar lclk gate_stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ series pair at 3 um falls like a 1.5 um inverter, 90 ps into the 25 fF last stage
-xgate_nb gate_stack hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* comparator decisions
+* Each NOR is high while its comparator has not decided. Minimum devices load the rails by
+* under 3 fF each.
+xwait0_na waiting0 dp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xwait0_nb waiting0 dn0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xwait0_pa wait0_m dp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xwait0_pb waiting0 dn0 wait0_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xwait1_na waiting1 dp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xwait1_nb waiting1 dn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xwait1_pa wait1_m dp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xwait1_pb waiting1 dn1 wait1_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xwait2_na waiting2 dp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xwait2_nb waiting2 dn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xwait2_pa wait2_m dp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xwait2_pb waiting2 dn2 wait2_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* all three decided
+xdone_na done waiting0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdone_nb done waiting1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdone_nc done waiting2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdone_pa done_m1 waiting0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ three in series, like a 0.42 um PMOS
+xdone_pb done_m2 waiting1 done_m1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xdone_pc done waiting2 done_m2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+
+* stop latch, set by done and cleared while the clock is low
+* Once every comparator has decided, the comparators reset at once instead of at the clock's
+* falling edge. A latched comparator holds its input pair's channel charge, and releasing it
+* 2 ns after the decision moved the top plates after the DAC had settled. The latch keeps the
+* comparators in reset until the clock falls, because their rails, and so done, drop again.
+xlclkb_n lclk_bar lclk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlclkb_p lclk_bar lclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xstop_na stop lclk_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xstop_nb stop stop_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xstop_pa stop_m lclk_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xstop_pb stop stop_bar stop_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xstopb_na stop_bar done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xstopb_nb stop_bar stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xstopb_pa stopb_m done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xstopb_pb stop_bar stop stopb_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* comparator clock, gated by hold and the stop latch
+xgate_na cmpclk_bar lclk gate_s1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 as=1.305 ad=1.305 ps=9.58 pd=9.58 $ series three at 4.5 um fall like a 1.5 um inverter, 90 ps into the 25 fF last stage
+xgate_nb gate_s1 hold gate_s2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xgate_nc gate_s2 stop_bar vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 as=1.305 ad=1.305 ps=9.58 pd=9.58
 xgate_pa cmpclk_bar lclk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xgate_pb cmpclk_bar hold vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xgate_pc cmpclk_bar stop_bar vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xcmpclk_n cmpclk cmpclk_bar vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ PMOS 14 um: 100 ps rise (10-90%) at ss_cold into 85 fF of three comparator clocks (tail w=8) and wire
 xcmpclk_p cmpclk cmpclk_bar vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 as=4.06 ad=2.03 ps=29.16 pd=14.58
 

@@ -88,14 +88,16 @@ pulls the pre-shift bottom plates about 10 mV off vcm through the MIM units befo
 off. The bench now takes a plate's move as its last departure by 10 mV before the
 first comparison, which a driver that moved early would still show.
 
-Comparator reset kick delays DAC settling
------------------------------------------
+Comparator reset kick delayed DAC settling
+------------------------------------------
 
-The settling bench gives 3.2 ns at typical, against 1.5 ns. The DAC itself settles
-in 0.36 ns (cdac_step bench), but each comparator keeps its input pair's channel
-charge while it is latched, and releases it when the clock falls 2 ns after the
-decision. In cycle 1 this moves each DAC's differential top plate by 40 to 60 mV,
-and the input pair's tail node then charges slowly in subthreshold, so the plates
-reach their final value only after about 15 ns. A tail precharge device brought
-the figure to 2.4 ns in a trial run, which is still over the limit. The fix is
-still open.
+The first settling bench gave 3.2 ns at typical, against 1.5 ns, although the DAC
+itself steps in 0.36 ns (cdac_step). A latched comparator holds its input pair's
+channel charge and released it when the clock fell, 2 ns after the decision. In
+cycle 1 this moved each DAC's differential top plate by 40 to 60 mV, and the
+floating tail then charged in subthreshold, so the plates kept drifting for about
+2 ns more. A tail precharge device alone brought the figure to 2.4 ns, and the
+self-timed reset alone to 2.2 ns. With both, the comparators reset as soon as all
+three have decided, and their input pairs cut off at once. The settling bench now
+gives 1.09 ns at ss_hot. The precharged tail costs comparator delay (1.06 ns to
+1.21 ns at ss_cold, 10 mV) and middle offset (4.47 mV to 5.09 mV sigma at typical).

@@ -14,7 +14,7 @@ SIGNAL_BIN = 17
 # Sampling instant in a frame and effective LSB at typical, for the ideal-quantiser test
 # Both come from the adc run at typical on the schematic: its sample_time_ns and lsb_mv.
 SAMPLE_TIME_S = 8.53e-9
-LSB_V = 29.1e-3
+LSB_V = 29.5e-3
 
 # Differential input amplitude of the adc deck, for the effective LSB
 INPUT_AMPLITUDE_V = 0.84
