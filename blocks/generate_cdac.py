@@ -80,13 +80,19 @@ def switches(s, series, side, ref_gate, ss_gate):
     ]
 
 
-def driver(units):
+def loads(units):
+    """Return a driver class's sizes, the group's series capacitance and its gate loads in fF."""
     s = SIZES[units]
     group = units * CU
     series = group * (1 - group / C_TOP)
     ref_load = s["wref"] * CGG["pfet"] + 1
     ss_load = s["wss"] * CGG["nfet"] + 1
     cm_load = s["wcm_n"] * CGG["nfet"] + s["inv_n"] + s["inv_p"] + 1
+    return s, series, ref_load, ss_load, cm_load
+
+
+def driver(units):
+    s, series, ref_load, ss_load, cm_load = loads(units)
     out = [f".subckt dunmerge_cdac_driver{units} up dn hold bot_p bot_n vref vcm vdd vss", ""]
 
     out.append("* gate up and dn with hold")
@@ -145,12 +151,7 @@ def driver(units):
 
 def plain_driver(units):
     """Driver for a group that leaves vcm once, so it needs no hold and no interlock."""
-    s = SIZES[units]
-    group = units * CU
-    series = group * (1 - group / C_TOP)
-    ref_load = s["wref"] * CGG["pfet"] + 1
-    ss_load = s["wss"] * CGG["nfet"] + 1
-    cm_load = s["wcm_n"] * CGG["nfet"] + s["inv_n"] + s["inv_p"] + 1
+    s, series, ref_load, ss_load, cm_load = loads(units)
     invert_n = max(0.42, round(s["n3_n"] / 3, 2))
     buffer_p = max(0.42, round(s["nor_p"] / 2, 2))
     nor_n = max(0.42, round(s["oai_n"] / 2, 2))
