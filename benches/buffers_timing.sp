@@ -151,6 +151,7 @@ if core_current < 0
   let core_power = -supply*core_current*1e6
   echo "loads_power_uw = $&core_power"
 end
+rusage time
 quit
 .endc
 .end

@@ -166,6 +166,7 @@ echo "both_high_mv = $&both_high_mv"
 meas tran charge_dac integ i(vdac_supply) from=0.3n to=8.45n
 let driver_power_uw = -charge_dac*supply*40e6*2*1e6
 echo "driver_power_uw = $&driver_power_uw"
+rusage time
 quit
 .endc
 .end

@@ -134,6 +134,7 @@ if failures = 0
   echo "power_uw = $&power"
   echo "delay_ns = $&worst"
 end
+rusage time
 quit
 .endc
 .end

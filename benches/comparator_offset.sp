@@ -88,6 +88,7 @@ if failures = 0
   echo "offset_mv = $&offset"
   echo "offset_mid_mv = $&offset_mid"
 end
+rusage time
 quit
 .endc
 .end

@@ -118,6 +118,7 @@ end
 if missing = 0
   echo "drift_mv = $&worst"
 end
+rusage time
 quit
 .endc
 .end

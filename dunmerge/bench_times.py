@@ -20,13 +20,16 @@ def analysis_seconds(log_path):
 
 def collect(folder):
     """Return (bench, corner or sample, seconds) for every run log under a signoff folder."""
-    logs = sorted(glob.glob(os.path.join(folder, "**", "run.log"), recursive=True))
+    logs = sorted(glob.glob(os.path.join(folder, "**", "spec", "*", "*", "run.log"),
+                            recursive=True))
     if not logs:
-        raise FileNotFoundError(f"no run.log under {folder}")
+        raise FileNotFoundError(f"no bench run.log under {folder}")
     rows = []
     for log in logs:
         parts = os.path.relpath(log, folder).split(os.sep)
-        bench = parts[-3] if len(parts) >= 3 else parts[0]
+        bench = parts[-3]
+        if "faults" in parts:
+            bench += f" (fault {parts[parts.index('faults') + 1]})"
         rows.append((bench, parts[-2], analysis_seconds(log)))
     return rows
 

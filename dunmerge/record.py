@@ -16,8 +16,9 @@ SIGNAL_BIN = 17
 SAMPLE_TIME_S = 8.53e-9
 LSB_V = 29.5e-3
 
-# Differential input amplitude of the adc deck, for the effective LSB
-INPUT_AMPLITUDE_V = 0.84
+# Differential input amplitude of the adc deck, -0.5 dBFS of the smallest full scale
+# (ff_hot, effective LSB 27.2 mV in the adc run), for the effective LSB
+INPUT_AMPLITUDE_V = 0.82
 
 
 def codes(folder, vdd):

@@ -110,8 +110,6 @@ def ideal_quantiser_sndr(offset_lsb):
     return spectrum.sndr_db(codes, BIN)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the floor at the deck's amplitude dips "
-                   "to 36.4 dB, under the 36.5 dB of the architecture's range")
 def test_ideal_quantiser_at_deck_amplitude_and_phase():
     figures = []
     for offset in np.linspace(-0.5, 0.5, 11):
