@@ -55,6 +55,7 @@ while step < 12
   alterparam mid_input = $&mid_try
   reset
   tran 5p 2.9n
+  rusage time
   let outer_rail = v(outer_dp) - v(outer_dn)
   let mid_rail = v(mid_dp) - v(mid_dn)
   let last = length(outer_rail) - 1
@@ -88,7 +89,6 @@ if failures = 0
   echo "offset_mv = $&offset"
   echo "offset_mid_mv = $&offset_mid"
 end
-rusage time
 quit
 .endc
 .end

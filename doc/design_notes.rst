@@ -47,9 +47,10 @@ Comparator gates load the top plates
 Each top plate carries one outer and one middle comparator gate. With the LVT
 input pairs that the delay and offset need, this is about 41 fF a plate, so the
 parasitic is near 20% instead of the 10% planned. The LSB at typical is 32.8 mV by
-the DAC step bench and about 29 mV effective in the converter, against 36.9 mV
-planned, and full scale is about ±0.93 V. The adc deck's input amplitude was set
-from the converter's own full scale.
+the DAC step bench and 29.6 mV effective in the converter (a sine fit of the adc
+record), against 36.9 mV planned, so full scale is about ±0.95 V. The effective LSB
+is smallest at ff_hot (27.0 mV), and the adc deck's input amplitude, 0.82 V, is
+-0.5 dBFS of that full scale.
 
 Kickback on floating plates slowed the comparators
 --------------------------------------------------

@@ -3,9 +3,9 @@ Design review
 
 The plan of dunmerge was reviewed for faults before the design work. The table
 below keeps each finding with its failing case, severity, the fix in the design,
-and the test or run that covers it with that run's result. Figures marked
-"schematic" come from ngspice runs of the transistor-level blocks with estimated
-wire loads. Case S1 comes from a second review of the plan.
+and the test or run that covers it with that run's result. Figures come from the CI
+run of ``signoff run signoff/dunmerge.toml`` on the schematic (transistor-level
+blocks with estimated wire loads) unless the row says otherwise. Case S1 comes from a second review of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +31,8 @@ wire loads. Case S1 comes from a second review of the plan.
      - Both tables are given in full and kept as data in ``dunmerge/switching.py``.
      - ``tests/test_switching.py`` walks all 64 codes through both tables and checks
        every comparison's thresholds. The logic bench is later work.
-     - Passed: every code and every threshold. The adc run at typical converts
-       with 36.2 dB SNDR.
+     - Passed: every code and every threshold. The adc run converts with 35.8 dB
+       to 37.9 dB SNDR over the four corners.
    * - 3
      - Sampler opening and pre-shift follow one clock edge, so the pre-shift can
        move before the samplers are off at ff_hot.
@@ -41,8 +41,8 @@ wire loads. Case S1 comes from a second review of the plan.
        and gates the pre-shift drivers.
      - adc prints preshift_gap_ps, held at 0 ps or more at every corner by the
        project's preshift_gap row. buffers_timing prints hold_margin_ps.
-     - 510 ps at typical (adc, schematic). hold_margin_ps is 260 ps at typical and
-       213 ps at ff_hot (buffers_timing, schematic).
+     - 437 ps at ff_hot to 696 ps at ss_cold (adc). hold_margin_ps is 264 ps at
+       typical (buffers_timing, run alone with ``signoff sim``).
    * - 4
      - The middle comparator runs on pair A alone at cycle 1's common modes, which
        a bench at Vcm hides.
@@ -50,17 +50,20 @@ wire loads. Case S1 comes from a second review of the plan.
      - Delay and offset benches place the middle comparator at Vcm ± 0.29 V. Pair A
        is sized to decide alone.
      - comparator_delay and comparator_offset.
-     - Worst delay 1.06 ns at ss_cold (outer comparator). Middle offset sigma
-       4.47 mV at typical over 40 samples, under the 6 mV limit and over the
-       3.5 mV design target (schematic).
+     - Worst delay 1.21 ns at ss_cold (outer comparator, its neighbour with a
+       large input), 0.48 ns for the middle one at cycle 1's common modes. Middle
+       offset sigma 5.09 mV at typical over 40 samples, under the 6 mV limit and
+       over the 3.5 mV design target.
    * - 5
      - Settling start and the 011 case were not defined.
      - medium
      - Timed from the last rail of cycle 1 to within LSB/4 of the value 50 ps
        before the next edge, in the 011 case and its mirror.
      - dac_settle.
-     - 3.21 ns at typical (schematic), over the 1.5 ns limit. The comparator reset
-       kick is the cause (design notes). Open and listed in signoff/pending.
+     - 1.09 ns at ss_hot. The first design gave 3.2 ns because of the comparator
+       reset kick, and the comparators now reset once all three have decided
+       (design notes). The row is to be judged on the extracted array, which is
+       not drawn yet.
    * - 6
      - The adc record with d_cosim may take 9 to 14 minutes, and CI would exceed
        30 minutes.
@@ -68,7 +71,8 @@ wire loads. Case S1 comes from a second review of the plan.
      - The adc run is budgeted at 6 minutes. The offset bench bisects in 1.7 s a
        sample.
      - CI prints each bench's CPU time.
-     - The adc run at typical took 230 s of analysis time on one thread.
+     - Each adc run took 255 s to 270 s of analysis time on one thread, and the
+       whole CI took about 5 minutes on 8 cores.
    * - 7
      - With 0.35 LSB rms of analog error, SNDR falls below 33 dB at the worst
        64-point floor.
@@ -77,15 +81,16 @@ wire loads. Case S1 comes from a second review of the plan.
        adc deck.
      - ``tests/test_spectrum.py`` runs an ideal 6-bit quantiser at the deck's
        amplitude and phase over ±0.5 LSB of offset.
-     - Ideal floor 37.0 to 37.6 dB at the deck's amplitude of 28.9 LSB. The adc run
-       at typical gives 36.2 dB.
+     - Ideal floor 36.5 to 37.1 dB at the deck's amplitude, 0.82 V or 27.8 LSB of
+       the typical effective LSB. The adc run gives 35.8 dB at ss_cold, the worst
+       corner.
    * - 8
      - Top plates below ground turn on the off sampler NMOS and the held charge
        drifts.
      - medium
      - Sampler NMOS of length 0.25 µm, low-Vt PMOS of length 0.45 µm.
      - sampler_hold at every corner, held to 4.6 mV by the project's hold_drift row.
-     - Worst 1.55 mV at ff_hot (schematic).
+     - Worst 0.96 mV at ff_hot.
    * - 9
      - A literal 0.375 V pre-shift would need a 32-unit array that cannot be driven
        one-to-one.
@@ -93,7 +98,8 @@ wire loads. Case S1 comes from a second review of the plan.
      - The pre-shift is a quarter of full scale (16 LSB).
      - ``tests/test_switching.py`` and cdac_step.
      - Cycle 1 levels of +16 and -16 LSB in the table walk. The DAC step bench
-       measures a pre-shift of 15.95 LSB at typical (schematic).
+       measures a pre-shift of 15.95 LSB at typical (cdac_step, run alone with
+       ``signoff sim``).
    * - S1
      - A decision can set the wrong cycle's register when the cycle state changes
        on the clock edge that the comparators also use.

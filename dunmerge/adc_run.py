@@ -40,6 +40,7 @@ def main():
     parser.add_argument("--png", default=os.path.join(ROOT, "build", "adc_spectrum.png"))
     parser.add_argument("--plot-only", action="store_true",
                         help="plot the last run's record without simulating again")
+    parser.add_argument("--run-folder", help="read the record from this run folder instead")
     arguments = parser.parse_args()
 
     # Simulate the adc bench
@@ -52,8 +53,8 @@ def main():
             sys.exit(f"signoff sim failed with exit code {result.returncode}")
 
     # Read the record and plot it
-    folder = os.path.join(ROOT, "build", "signoff", "dunmerge.sim.adc", "spec", "adc",
-                          arguments.corner)
+    folder = arguments.run_folder or os.path.join(ROOT, "build", "signoff", "dunmerge.sim.adc",
+                                                  "spec", "adc", arguments.corner)
     vdd = {"tt": 1.8, "ss_cold": 1.7, "ss_hot": 1.7, "ff_hot": 1.9}[arguments.corner]
     figures = record.figures(folder, vdd)
     codes = record.codes(folder, vdd)

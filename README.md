@@ -10,42 +10,41 @@ decisions set registers that drive the bottom-plate switches one-to-one, and the
 DACs move with multi-merged switching, so no capacitor is switched on trial.
 
 ```
-            vinp vinn                    vref vcm
-              |    |                        |   |
-        +-----+----+------+           +-----+---+-----+
-clk --->| buffers: clock, |-- trk --->| 4 samplers    |
-        | sampler gates,  |-- hold --+|               |
-        | hold, cmpclk    |          ||  DAC1 (+16)   |--- top1p/top1n ---+--> c1 (low)
-        +--+-----------+--+          ||  DAC2 (-16)   |--- top2p/top2n ---+--> c3 (high)
-           |           |             +|  37 units a   |     top1p,top2n,  +--> c2 (middle,
-           | cmpclk    | lclk         |  side, 16     |     top2p,top1n        two pairs)
-           v           v              |  drivers each |                           |
-      comparators   logic (SystemVerilog, d_cosim) <--+--------- rails dp, dn <---+
-                       |  up1/dn1, up2/dn2 (16 lines a DAC)
-                       +--> DAC drivers,   trk --> buffers,   dout[5:0], dvalid --> pins
+ vinp, vinn --> 4 samplers --> top plates --+--> DAC1, pre-shifted up by 16 LSB
+                  ^                         +--> DAC2, pre-shifted down by 16 LSB
+                  | trk, trkb               +--> comparators: low on DAC1, high on DAC2,
+ clk --> buffers -+ hold --> pre-shift groups     middle on both (two input pairs)
+                  | cmpclk (reset once all three decide) --> comparators
+                  | lclk --> logic (SystemVerilog in d_cosim) <-- rails dp, dn
+                                |--> 16 up/dn lines a DAC --> DAC drivers
+                                +--> trk --> buffers, dout and dvalid --> pin buffers
 ```
 
 ## Results
 
-These are the figures of the first converter on transistors, all from the
-schematic (transistor-level blocks with estimated wire loads, DAC not yet drawn).
-Each names its run: `signoff sim signoff/dunmerge.toml BENCH --corner CORNER`.
+These figures come from the CI run of `signoff run signoff/dunmerge.toml`, on the
+schematic: transistor-level blocks with estimated wire loads, the DAC not yet
+drawn. The same figures come from `signoff sim signoff/dunmerge.toml BENCH --corner
+CORNER` for the bench named in the last column.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| sndr_tt | at least 33 dB | 36.2 dB | tt | adc |
-| power | at most 1.2 mW | 0.40 mW | tt | adc |
-| preshift_gap (project) | at least 0 ps | 510 ps | tt | adc |
-| comparator_delay | at most 1.5 ns | 1.06 ns | ss_cold | comparator_delay |
-| comparator_offset | sigma at most 6 mV | 3.40 mV | tt, 40 samples | comparator_offset |
-| comparator_mid_offset | sigma at most 6 mV | 4.47 mV | tt, 40 samples | comparator_offset |
-| hold_drift (project) | at most 4.6 mV | 1.55 mV | worst, ff_hot | sampler_hold |
-| settling | at most 1.5 ns | 3.21 ns, not met | tt | dac_settle |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| sndr_tt, sndr | at least 33 dB | 37.2 dB | 35.8 dB | 36.8 dB | 37.9 dB | adc |
+| power | at most 1.2 mW | 0.44 mW | | | | adc |
+| preshift_gap (project) | at least 0 ps | 520 ps | 696 ps | 670 ps | 437 ps | adc |
+| comparator_delay | at most 1.5 ns | | 1.21 ns | | | comparator_delay |
+| comparator_offset | sigma at most 6 mV | 3.34 mV | | | | comparator_offset, 40 samples |
+| comparator_mid_offset | sigma at most 6 mV | 5.09 mV | | | | comparator_offset, 40 samples |
+| settling | at most 1.5 ns | | | 1.09 ns | | dac_settle |
+| hold_drift (project) | at most 4.6 mV | 0.06 mV | 0.01 mV | 0.69 mV | 0.96 mV | sampler_hold |
 
-The effective LSB in the converter is 28.9 mV at typical (adc, sine fit), so full
-scale is about ±0.93 V differential. The adc deck drives 0.84 V peak at 17/64 of the
-sample rate. Rows that are not met, and parts not built yet, are listed with their
-reasons in `signoff/pending`.
+The effective LSB, from a sine fit of the adc record, is 29.6 mV at tt, 31.6 mV at
+ss_cold, 31.1 mV at ss_hot and 27.0 mV at ff_hot. The adc deck drives 0.82 V peak
+differential at 17/64 of the sample rate, -0.5 dBFS of the smallest of these full
+scales. Each adc run took 255 s to 270 s of analysis time on one thread. The rows of
+the Python model, the logic bench and the logic flow are not built yet, so the
+sign-off ends SIGNOFF OPEN. `signoff/pending` lists each open row and part with its
+reason.
 
 ![Spectrum of the adc record at typical](doc/adc_spectrum_tt.png)
 
