@@ -16,4 +16,8 @@ xref4 vss vref vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=16 as=26.1 ad=23.2 p
 * Gate on vcm still inverts at 0.75 V, 7.2 fF/um2 even at ss_cold.
 xcm1 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=180 l=4 nf=18 as=29 ad=26.1 ps=205.8 pd=185.2
 xcm2 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=180 l=4 nf=18 as=29 ad=26.1 ps=205.8 pd=185.2
+
+* wire loads
+cwref vref vss 5f
+cwcm vcm vss 5f
 .ends dunmerge_decap
