@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from dunmerge import record
+from dunmerge import kit, record
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -55,7 +55,7 @@ def main():
     # Read the record and plot it
     folder = arguments.run_folder or os.path.join(ROOT, "build", "signoff", "dunmerge.sim.adc",
                                                   "spec", "adc", arguments.corner)
-    vdd = {"tt": 1.8, "ss_cold": 1.7, "ss_hot": 1.7, "ff_hot": 1.9}[arguments.corner]
+    vdd = kit.CORNERS[arguments.corner]["vdd"]
     figures = record.figures(folder, vdd)
     codes = record.codes(folder, vdd)
     title = (f"dunmerge schematic, {arguments.corner}: SNDR {figures['sndr_db']:.1f} dB, "

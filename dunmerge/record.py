@@ -47,25 +47,9 @@ def codes_from_file(path, vdd):
 def power_mw(folder):
     """Return the analog power from the charge each source gave over whole frames."""
     path = os.path.join(folder, "adc_charge.txt")
-    names = []
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 6:
-                raise ValueError(f"{path}:{number}: expected 6 fields, got {len(fields)}")
-            names.append(fields[0])
-            try:
-                rows.append([float(field) for field in fields[1:]])
-            except ValueError as error:
-                raise ValueError(f"{path}:{number}: {error}") from None
+    names, table = spectrum.read_table(path, 6, labelled=True, comments=False)
     if sorted(names) != ["common", "reference", "supply"]:
         raise ValueError(f"{path}: expected supply, reference and common rows, got {names}")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: a value is not finite")
     watts = spectrum.charge_power(volts=table[:, 0], start=table[:, 1], stop=table[:, 2],
                                   charge_start=table[:, 3], charge_stop=table[:, 4])
     return watts * 1e3

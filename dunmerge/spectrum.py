@@ -5,17 +5,24 @@ import math
 import numpy as np
 
 
-def read_table(path, columns):
-    """Read a whitespace table of numbers with a fixed column count, failing on anything else."""
+def read_table(path, columns, labelled=False, comments=True):
+    """Read a whitespace table of numbers with a fixed column count, failing on anything else.
+
+    A labelled table has a name in its first field, which counts as a column, and the
+    names come back with the table.
+    """
+    names = []
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
             text = line.strip()
-            if not text or text.startswith("#"):
+            if not text or (comments and text.startswith("#")):
                 continue
             fields = text.split()
             if len(fields) != columns:
                 raise ValueError(f"{path}:{number}: expected {columns} fields, got {len(fields)}")
+            if labelled:
+                names.append(fields.pop(0))
             try:
                 rows.append([float(field) for field in fields])
             except ValueError as error:
@@ -25,7 +32,7 @@ def read_table(path, columns):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: a value is not finite")
-    return table
+    return (names, table) if labelled else table
 
 
 def sndr_db(record, signal_bin):

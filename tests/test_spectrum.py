@@ -133,3 +133,15 @@ def test_sine_fit_known_answer():
 
 def test_record_amplitude_matches_deck():
     assert deck_parameters()["amplitude"] == record.INPUT_AMPLITUDE_V
+
+
+def test_power_from_charge_file(tmp_path):
+    # 1 mA from 1.8 V, 0.1 mA from 1.5 V and 0.2 mA at 0.75 V for 100 ns: 2.1 mW
+    (tmp_path / "adc_charge.txt").write_text(
+        "supply 1.8 0 100e-9 0 1e-10\n"
+        "reference 1.5 0 100e-9 0 1e-11\n"
+        "common 0.75 0 100e-9 0 2e-11\n")
+    assert record.power_mw(str(tmp_path)) == pytest.approx(2.1, rel=1e-9)
+    (tmp_path / "adc_charge.txt").write_text("supply 1.8 0 100e-9 0 1e-10\n")
+    with pytest.raises(ValueError):
+        record.power_mw(str(tmp_path))
