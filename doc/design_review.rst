@@ -71,7 +71,7 @@ blocks with estimated wire loads) unless the row says otherwise. Case S1 comes f
      - The adc run is budgeted at 6 minutes. The offset bench bisects in 1.7 s a
        sample.
      - CI prints each bench's CPU time.
-     - Each adc run took 299 s to 330 s of analysis time on one thread, and the
+     - Each adc run took 290 s to 319 s of analysis time on one thread, and the
        whole CI took about 6 minutes on 8 cores.
    * - 7
      - With 0.35 LSB rms of analog error, SNDR falls below 33 dB at the worst

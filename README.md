@@ -41,7 +41,7 @@ CORNER` for the bench named in the last column.
 The effective LSB, from a sine fit of the adc record, is 29.6 mV at tt, 31.6 mV at
 ss_cold, 31.1 mV at ss_hot and 27.0 mV at ff_hot. The adc deck drives 0.82 V peak
 differential at 17/64 of the sample rate, -0.5 dBFS of the smallest of these full
-scales. Each adc run took 299 s to 330 s of analysis time on one thread. The rows of
+scales. Each adc run took 290 s to 319 s of analysis time on one thread. The rows of
 the Python model, the logic bench and the logic flow are not built yet, so the
 sign-off ends SIGNOFF OPEN. `signoff/pending` lists each open row and part with its
 reason.
