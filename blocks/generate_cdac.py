@@ -8,8 +8,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GROUPS = [("ma", 8, True), ("mb", 8, True), ("y", 8, False), ("x", 4, False),
           ("p", 2, False), ("q1", 1, False), ("q2", 2, False), ("r", 4, False)]
 
-# driver classes by group size: switch widths, then decode gate widths (NMOS, PMOS)
-SIZES = {
+# driver classes by group size for a 2 um unit: switch widths, then decode gate widths (NMOS, PMOS)
+BASE_SIZES = {
     8: dict(wref=9.0, wss=3.0, wcm_n=10.5, wcm_p=3.6, nand_n=1.3, nand_p=1.1, n3_n=2.6, n3_p=1.3,
             nor_n=0.8, nor_p=3.2, oai_n=2.6, oai_p=2.6, inv_n=1.1, inv_p=2.2),
     4: dict(wref=4.5, wss=1.5, wcm_n=5.3, wcm_p=1.8, nand_n=0.8, nand_p=0.65, n3_n=1.3, n3_p=0.8,
@@ -19,8 +19,18 @@ SIZES = {
     1: dict(wref=1.1, wss=0.42, wcm_n=1.3, wcm_p=0.5, nand_n=0.42, nand_p=0.42, n3_n=0.42,
             n3_p=0.42, nor_n=0.42, nor_p=0.42, oai_n=0.42, oai_p=0.42, inv_n=0.42, inv_p=0.84),
 }
-CU = 9.5
-C_TOP = 420.0
+
+# Unit capacitor, the kit's MIM area term on the drawn size grown by 0.15 um
+# A 3 um unit in place of 2 um raises the input-referred LSB, which the sampler and
+# comparator gates on the top plate had cut to 29.6 mV at typical.
+UNIT_UM = 3.0
+CU = 2.0 * (UNIT_UM + 0.15) ** 2
+BASE_CU = 2.0 * (2.0 + 0.15) ** 2
+
+# Scale every width with the unit, so each group keeps its time constants
+SIZES = {units: {key: max(0.42, round(width * CU / BASE_CU, 2)) for key, width in sizes.items()}
+         for units, sizes in BASE_SIZES.items()}
+C_TOP = 1.2 * 37 * CU
 RON = {"ref": 5094, "ss": 1099, "cm": 7046}
 CGG = {"nfet": 1.1, "pfet": 1.3}
 
@@ -220,21 +230,23 @@ def main():
         for name, units, _ in GROUPS:
             for k in range(1, units + 1):
                 lines.append(f"xc{side}_{name}_{k} top{side} bot_{side}_{name} "
-                             f"sky130_fd_pr__cap_mim_m3_1 w=2 l=2")
+                             f"sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM:g} l={UNIT_UM:g}")
         lines.append("")
     lines.append("* dummy ring and fill")
     lines.append("* Both plates of every dummy are on vss, so they carry no signal charge.")
     for side in ("p", "n"):
         for k in range(1, 24):
-            lines.append(f"xd{side}_{k} vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2")
+            lines.append(f"xd{side}_{k} vss vss sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM:g} l={UNIT_UM:g}")
     lines.append("")
     lines.append("* wire loads")
-    lines.append("* top plates, 10% of 37 units")
-    lines.append("cwtopp topp vss 35f")
-    lines.append("cwtopn topn vss 35f")
+    lines.append("* top plates, 35 fF for a 2 um unit, grown with the array's pitch")
+    pitch = (UNIT_UM + 1.0) / 3.0
+    lines.append(f"cwtopp topp vss {35 * pitch:.0f}f")
+    lines.append(f"cwtopn topn vss {35 * pitch:.0f}f")
     for side in ("p", "n"):
         for name, units, _ in GROUPS:
-            lines.append(f"cwbot_{side}_{name} bot_{side}_{name} vss {1 + 0.5*units:g}f")
+            lines.append(f"cwbot_{side}_{name} bot_{side}_{name} vss "
+                         f"{(1 + 0.5 * units) * pitch:.2g}f")
     lines.append(".ends dunmerge_cdac")
     path = os.path.join(ROOT, "blocks", "dunmerge_cdac.spice")
     with open(path, "w") as handle:
