@@ -1,5 +1,5 @@
 * dunmerge converter record at 17/64 of the sample rate
-.param fs=40e6 fin={17/64*fs} amplitude=0.82 phase=0
+.param fs=40e6 fin={17/64*fs} amplitude=0.98 phase=0
 .param frames=66
 
 .model dunmerge_logic_model d_cosim(simulation="$ROOT/build/dunmerge_logic_cosim.so" delay=440p)

@@ -3,14 +3,14 @@
 
 * eight DAC units
 .subckt units8 top bottom
-xu1 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xu2 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xu3 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xu4 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xu5 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xu6 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xu7 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xu8 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xu1 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xu2 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xu3 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xu4 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xu5 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xu6 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xu7 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xu8 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends units8
 
 * pre-shift gate on hold: NAND with its up line high
@@ -52,7 +52,7 @@ cdo1 do1 0 50f
 cdo0 do0 0 50f
 cdvo dvo 0 50f
 
-* four samplers on 390 fF top plates, one with a pre-shift group
+* four samplers on 714 fF top plates (plate_capacitance, converting), one with a pre-shift group
 vin_p in_p_source 0 {vcm+0.1}
 rin_p in_p_source in_p 50
 vin_n in_n_source 0 {vcm-0.1}
@@ -62,10 +62,10 @@ xsampler1n in_n top1n trk trkb vdd 0 dunmerge_sampler
 xsampler2p in_p top2p trk trkb vdd 0 dunmerge_sampler
 xsampler2n in_n top2n trk trkb vdd 0 dunmerge_sampler
 xshift_units top1p bottom units8
-cplate1p top1p 0 316f
-cplate1n top1n 0 390f
-cplate2p top2p 0 390f
-cplate2n top2n 0 390f
+cplate1p top1p 0 555f
+cplate1n top1n 0 714f
+cplate2p top2p 0 714f
+cplate2n top2n 0 714f
 
 * pre-shift gates on hold, the first driving a group to vref
 xshift1 hold shift_bar vdd 0 shift_gate

@@ -3,14 +3,14 @@
 
 * eight DAC units
 .subckt units8 top bottom
-xu1 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xu2 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xu3 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xu4 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xu5 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xu6 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xu7 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xu8 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xu1 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xu2 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xu3 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xu4 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xu5 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xu6 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xu7 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xu8 top bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends units8
 
 * top plate: 16 moving units, 21 units on vcm, parasitic and both comparator gates
@@ -19,12 +19,12 @@ xmove1 top bottom units8
 xmove2 top bottom units8
 xstill1 top vcm units8
 xstill2 top vcm units8
-xstill3 top vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xstill4 top vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xstill5 top vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xstill6 top vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xstill7 top vcm sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-cparasitic top vss 35f
+xstill3 top vcm sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstill4 top vcm sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstill5 top vcm sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstill6 top vcm sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xstill7 top vcm sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+cparasitic top vss 47f
 xouter top vcm vss outer_dp outer_dn vdd vss dunmerge_comparator
 xmiddle top vcm vcm vcm vss middle_dp middle_dn vdd vss dunmerge_comparator_mid
 .ends plate
@@ -57,7 +57,7 @@ vshift_high shift_high_source 0 pwl(0 {vdd} {move} {vdd} {move+edge} 0)
 rshift_high shift_high_source shift_high 50
 
 * inputs: each sampled plate sees the opposite extreme while it is held
-* Sample the low plates 10 mV beyond their extremes so that, with the kit's 9.25 fF unit and the
+* Sample the low plates 10 mV beyond their extremes so that, with the 3 um unit (19.8 fF) and the
 * comparators' gate load, the held plates reach -0.14 V and -0.21 V.
 vin_low_fs in_low_fs_source 0 pwl(0 {vcm-swing-reach} {move} {vcm-swing-reach} {move+1n} {vcm+swing})
 rin_low_fs in_low_fs_source in_low_fs 50
