@@ -7,7 +7,7 @@ CORNER ?= tt
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts)
 SHIM_DIR ?= $(or $(TMPDIR),/tmp)/dunmerge-ngspice-src
 
-.PHONY: all venv logic test adc sizing clean
+.PHONY: all venv logic test adc crossings sizing clean
 
 all: venv logic
 
@@ -47,6 +47,10 @@ $(BUILD)/dunmerge_logic_cosim.so: rtl/dunmerge_logic.sv rtl/dunmerge_logic_cosim
 # Run the converter at typical
 adc: venv logic
 	$(PYTHON) -m dunmerge.adc_run --corner $(CORNER)
+
+# Run the block benches at the crossings of the ranges
+crossings: venv logic
+	$(PYTHON) -m dunmerge.crossings
 
 # Run the tests and the sign-off
 test: venv logic

@@ -102,3 +102,44 @@ self-timed reset alone to 2.2 ns. With both, the comparators reset as soon as al
 three have decided, and their input pairs cut off at once. The settling bench now
 gives 1.09 ns at ss_hot. The precharged tail costs comparator delay (1.06 ns to
 1.21 ns at ss_cold, 10 mV) and middle offset (4.47 mV to 5.09 mV sigma at typical).
+
+Sampling capacitance shrank the LSB
+-----------------------------------
+
+The converter's effective LSB, from a sine fit of the adc record, was 29.6 mV at
+tt and 27.0 mV at ff_hot with 2 µm units, 10% under the 32.8 mV DAC step of
+cdac_step and 20% under plan. The input-referred LSB is set by the top plate's
+capacitance while it samples, not while it converts, because the sampled charge is
+held and the comparators only read the sign of the plate voltage. The
+plate_capacitance bench drives one top plate with a small AC signal and reads
+each block's share through its own ammeter. With the 3 µm unit at ff_hot (``signoff
+sim signoff/dunmerge.toml plate_capacitance --corner ff_hot``, schematic), at a
+plate level of 0.75 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block on the plate
+     - Tracking
+     - Converting
+   * - DAC, 37 units and 47 fF of estimated wiring
+     - 662 fF
+     - 662 fF
+   * - Sampler
+     - 68 fF
+     - 14 fF
+   * - Outer comparator gate, in reset
+     - 13 fF
+     - 13 fF
+   * - Middle comparator gate, in reset
+     - 25 fF
+     - 25 fF
+   * - Total
+     - 768 fF
+     - 714 fF
+
+The sampler's channel is most of the loss, and it is also the part that moves with
+the input (37 fF at a 0.45 V plate, 74 fF at 1.05 V). It cannot be made smaller,
+because its on-resistance sets the tracking error near 0.85 V at ss_cold. The unit
+was raised from 2 µm to 3 µm instead (19.8 fF), and every switch and gate of the
+drivers was scaled with it, so the parasitic share fell from about 35% to 16%.
