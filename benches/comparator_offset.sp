@@ -1,7 +1,7 @@
 * Comparator input-referred offset
 .param mc_mm_switch=1
-.param shift=0.58 period=5n edge=100p
-.param outer_input=0 mid_input=0
+.param shift=0.58 shift2=0.148 shift3=0.036 period=5n edge=100p
+.param outer_input=0 mid_input=0 high_input=0 mid2_input=0 mid3_input=0
 
 * DAC top plate held by the off sampler
 .subckt plate node vss level=0
@@ -34,60 +34,98 @@ couter_dn outer_dn 0 10f
 cmid_dp mid_dp 0 10f
 cmid_dn mid_dn 0 10f
 
+* second outer comparator at vcm
+* The added comparators come after the first two and have their own clock feeds, so the
+* first two keep their mismatch draws and their clock edge.
+rclock_high clock_source clk_high 50
+xhigh_p high_p 0 plate level={vcm+high_input/2}
+xhigh_n high_n 0 plate level={vcm-high_input/2}
+xhigh high_p high_n clk_high high_dp high_dn vdd 0 dunmerge_comparator
+chigh_dp high_dp 0 10f
+chigh_dn high_dn 0 10f
+
+* middle comparator on cycle 2's common modes
+rclock_mid2 clock_source clk_mid2 50
+xmid2_ap mid2_ap 0 plate level={vcm+shift2/2+mid2_input/2}
+xmid2_an mid2_an 0 plate level={vcm+shift2/2-mid2_input/2}
+xmid2_bp mid2_bp 0 plate level={vcm-shift2/2+mid2_input/2}
+xmid2_bn mid2_bn 0 plate level={vcm-shift2/2-mid2_input/2}
+xmid2 mid2_ap mid2_an mid2_bp mid2_bn clk_mid2 mid2_dp mid2_dn vdd 0 dunmerge_comparator_mid
+cmid2_dp mid2_dp 0 10f
+cmid2_dn mid2_dn 0 10f
+
+* middle comparator on cycle 3's common modes
+rclock_mid3 clock_source clk_mid3 50
+xmid3_ap mid3_ap 0 plate level={vcm+shift3/2+mid3_input/2}
+xmid3_an mid3_an 0 plate level={vcm+shift3/2-mid3_input/2}
+xmid3_bp mid3_bp 0 plate level={vcm-shift3/2+mid3_input/2}
+xmid3_bn mid3_bn 0 plate level={vcm-shift3/2-mid3_input/2}
+xmid3 mid3_ap mid3_an mid3_bp mid3_bn clk_mid3 mid3_dp mid3_dn vdd 0 dunmerge_comparator_mid
+cmid3_dp mid3_dp 0 10f
+cmid3_dn mid3_dn 0 10f
+
 .control
 set num_threads=1
-save outer_dp outer_dn mid_dp mid_dn
+save outer_dp outer_dn high_dp high_dn mid_dp mid_dn mid2_dp mid2_dn mid3_dp mid3_dn
 
-* bisect both trip points, one evaluation a step
+* bisect every trip point, one evaluation a step
 * Each step is a fresh run from the operating point, so no decision is carried into the next.
-* The sample's mismatch stays fixed across alterparam and reset.
+* The sample's mismatch stays fixed across alterparam and reset. The vectors hold one entry
+* a comparator, in the order of the names below.
 let limit = 50e-3
-let outer_low = -limit
-let outer_high = limit
-let mid_low = -limit
-let mid_high = limit
+let count = 5
+let lower = vector(count)*0 - limit
+let upper = vector(count)*0 + limit
+let trial = vector(count)*0
 let failures = 0
 let step = 0
 while step < 12
-  let outer_try = (outer_low + outer_high)/2
-  let mid_try = (mid_low + mid_high)/2
-  alterparam outer_input = $&outer_try
-  alterparam mid_input = $&mid_try
+  let trial = (lower + upper)/2
+  let index = 0
+  foreach name outer high mid mid2 mid3
+    let value = trial[index]
+    alterparam {$name}_input = $&value
+    let index = index + 1
+  end
   reset
   tran 5p 2.9n
   rusage time
-  let outer_rail = v(outer_dp) - v(outer_dn)
-  let mid_rail = v(mid_dp) - v(mid_dn)
-  let last = length(outer_rail) - 1
-  if outer_rail[last] > 0
-    let outer_high = outer_try
-  else
-    let outer_low = outer_try
-  end
-  if mid_rail[last] > 0
-    let mid_high = mid_try
-  else
-    let mid_low = mid_try
+  let index = 0
+  foreach name outer high mid mid2 mid3
+    let rail = v({$name}_dp) - v({$name}_dn)
+    let last = length(rail) - 1
+    if rail[last] > 0
+      let upper[index] = trial[index]
+    else
+      let lower[index] = trial[index]
+    end
+    let index = index + 1
   end
   destroy all
   let step = step + 1
 end
 
-* report the trip points, signed, dp rises above them
-let offset = (outer_low + outer_high)/2*1e3
-let offset_mid = (mid_low + mid_high)/2*1e3
+* check the trip points against the search range
+let offset = (lower + upper)/2*1e3
 let margin = limit*1e3 - 0.1
-if abs(offset) > margin
-  echo "outer comparator trip point outside the search range"
-  let failures = failures + 1
+let index = 0
+foreach name outer high mid mid2 mid3
+  let value = offset[index]
+  if abs(value) > margin
+    echo "comparator $name trip point outside the search range"
+    let failures = failures + 1
+  end
+  let index = index + 1
 end
-if abs(offset_mid) > margin
-  echo "middle comparator trip point outside the search range"
-  let failures = failures + 1
-end
+
+* report the trip points, signed, dp rises above them
 if failures = 0
-  echo "offset_mv = $&offset"
-  echo "offset_mid_mv = $&offset_mid"
+  let index = 0
+  foreach figure offset offset_high offset_mid offset_mid2 offset_mid3
+    let value = offset[index]
+    echo "{$figure}_mv = $&value"
+    let index = index + 1
+  end
 end
 quit
 .endc
