@@ -11,14 +11,6 @@ rsampler feed node 1g
 cplate node vss 390f
 .ends plate
 
-* comparator clock buffer, as in the converter
-.subckt clock_buffer in out vdd vss
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 as=0.87 ad=0.435 ps=7.16 pd=3.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58
-.ends clock_buffer
-
 * three comparators on two DACs
 * d1 and d2 are the differential top-plate voltages of DAC1 and DAC2. The outer comparators
 * decide on d1 and d2, the middle one on d1 + d2, with pair A on (VOP1, VON2) and pair B on
@@ -28,7 +20,29 @@ xop1 vop1 vss plate level={vcm+d1/2}
 xon1 von1 vss plate level={vcm-d1/2}
 xop2 vop2 vss plate level={vcm+d2/2}
 xon2 von2 vss plate level={vcm-d2/2}
-xbuffer clock_in clk vdd vss clock_buffer
+
+* the converter's clock path, one a trio
+* trkin is held low, as it is while the converter compares, so hold stays high. The stop
+* latch sees this trio's rails and resets the comparators once all three have decided.
+xbuffers clock_in vss lowp lown midp midn highp highn vss vss vss vss vss vss vss lclk clk
++ trk trkb trk trkb hold do5 do4 do3 do2 do1 do0 dvo vdd vss dunmerge_buffers
+
+* buffer loads from the converter netlist and the adc deck's pins
+* trk, trkb and hold hold still here, so their gate loads are left out.
+clclk lclk vss 5f
+cclk clk vss 20f
+ctrk trk vss 40f
+ctrkb trkb vss 40f
+chold hold vss 20f
+cdo5 do5 vss 50f
+cdo4 do4 vss 50f
+cdo3 do3 vss 50f
+cdo2 do2 vss 50f
+cdo1 do1 vss 50f
+cdo0 do0 vss 50f
+cdvo dvo vss 50f
+
+* comparators on the buffered clock
 xlow vop1 von1 clk lowp lown vdd vss dunmerge_comparator
 xmid vop1 von2 vop2 von1 clk midp midn vdd vss dunmerge_comparator_mid
 xhigh vop2 von2 clk highp highn vdd vss dunmerge_comparator
@@ -99,18 +113,22 @@ if supply < 0
 end
 
 * time the second evaluation, after a full reset
+* Each trio's own comparator clock times it, and its rails are read while that clock is high.
+* The clock falls early once all three have decided, and at the local clock's fall otherwise.
 foreach case edge_above edge_below cycle1_above cycle1_below flat_above flat_below
   let clock_edge = -1
+  let clock_fall = -1
   meas tran clock_edge when v(clk_$case)=$&half rise=2
-  if clock_edge < 0
+  meas tran clock_fall when v(clk_$case)=$&half fall=2
+  if clock_edge < 0 | clock_fall < clock_edge
     echo "clock of $case not found"
     let failures = failures + 1
   end
   foreach name low mid high
     let rail_edge = -1
     let lose_peak = 0
-    meas tran rail_edge when v(win_{$case}_$name)=$&half rise=1 from=5.5n to=8.4n
-    meas tran lose_peak max v(lose_{$case}_$name) from=5.5n to=8.4n
+    meas tran rail_edge when v(win_{$case}_$name)=$&half rise=1 from=$&clock_edge to=$&clock_fall
+    meas tran lose_peak max v(lose_{$case}_$name) from=$&clock_edge to=$&clock_fall
     if rail_edge < 0 | lose_peak > half
       echo "comparator $name of $case did not decide correctly"
       let failures = failures + 1
@@ -124,7 +142,7 @@ foreach case edge_above edge_below cycle1_above cycle1_below flat_above flat_bel
   end
 end
 
-* estimate power of three comparators and their buffer
+* estimate power of three comparators and their clock path
 * The converter clocks its comparators in 3 of the 5 periods of a frame (120 MHz of evaluations).
 let charge = 0
 meas tran charge integ vsupply#branch from=5.5n to=10.5n
