@@ -1,14 +1,14 @@
 * Comparator delay at 10 mV overdrive
 .param overdrive=10m shift=0.58 period=5n edge=100p
 
-* DAC top plate held by the off sampler
+* DAC top plate held by the off sampler, 714 fF converting (plate_capacitance, ff_hot) less both comparator gates
 * The plate charges to its level at the operating point and then floats, so the kickback of
 * both comparators on it stays there as it does in the converter.
 .subckt plate node vss level=0
 vlevel source vss {level}
 rsource source feed 50
 rsampler feed node 1g
-cplate node vss 390f
+cplate node vss 680f
 .ends plate
 
 * three comparators on two DACs

@@ -3,12 +3,12 @@
 .param shift=0.58 shift2=0.148 shift3=0.036 period=5n edge=100p
 .param outer_input=0 mid_input=0 high_input=0 mid2_input=0 mid3_input=0
 
-* DAC top plate held by the off sampler
+* DAC top plate held by the off sampler, 714 fF converting (plate_capacitance, ff_hot) less both comparator gates
 .subckt plate node vss level=0
 vlevel source vss {level}
 rsource source feed 50
 rsampler feed node 1g
-cplate node vss 390f
+cplate node vss 680f
 .ends plate
 
 * supply and clock
