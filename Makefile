@@ -5,7 +5,7 @@ PYTHON := $(abspath $(VENV))/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts)
-SHIM_DIR ?= $(or $(TMPDIR),/tmp)/dunmerge-ngspice-src
+SHIM_DIR := $(abspath $(BUILD))/ngspice-src
 
 .PHONY: all venv logic test adc sizing clean
 
@@ -24,6 +24,8 @@ $(VENV)/installed: requirements.txt
 # Patch a copy of d_cosim's Verilator shim
 # The installed shim tests output bits with (1 << i), an int, so bits from 32 up read
 # bits 0 to 7 again. The logic's output vector is 40 bits wide, so the copy uses 1ULL.
+# The copy stays in this checkout's build folder, because a shared one is removed by
+# one checkout's build while another compiles from it.
 $(SHIM_DIR)/verilator_shim.cpp: $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp
 	rm -rf $(SHIM_DIR) && mkdir -p $(SHIM_DIR)
 	cp -r $(NGSPICE_SCRIPTS)/src/. $(SHIM_DIR)/
@@ -32,6 +34,8 @@ $(SHIM_DIR)/verilator_shim.cpp: $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp
 
 # Build the logic for d_cosim
 # vlnggen names its library after the first .v source, so the SystemVerilog is copied to .v names.
+# The shim's source is checked in the compiler's dependency file, not in the log,
+# because make -s reaches vlnggen's inner make and hides its command lines.
 logic: $(BUILD)/dunmerge_logic_cosim.so
 
 $(BUILD)/dunmerge_logic_cosim.so: rtl/dunmerge_logic.sv rtl/dunmerge_logic_cosim.sv $(SHIM_DIR)/verilator_shim.cpp
@@ -40,7 +44,7 @@ $(BUILD)/dunmerge_logic_cosim.so: rtl/dunmerge_logic.sv rtl/dunmerge_logic_cosim
 	cp rtl/dunmerge_logic.sv $(BUILD)/cosim/dunmerge_logic.v
 	printf 'set sourcepath = ( %s $$sourcepath )\n' $(SHIM_DIR) > $(BUILD)/cosim/.spiceinit
 	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module dunmerge_logic_cosim -Wno-fatal dunmerge_logic_cosim.v dunmerge_logic.v > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
-	grep -q '$(SHIM_DIR)/verilator_shim.cpp' $(BUILD)/cosim/vlnggen.log || (echo "vlnggen did not use the patched shim"; exit 1)
+	grep -qF 'verilator_shim.o: $(SHIM_DIR)/verilator_shim.cpp' $(BUILD)/cosim/dunmerge_logic_cosim_obj_dir/verilator_shim.d || (echo "vlnggen did not compile the patched shim"; exit 1)
 	test -f $(BUILD)/cosim/dunmerge_logic_cosim.so || (cat $(BUILD)/cosim/vlnggen.log; exit 1)
 	cp $(BUILD)/cosim/dunmerge_logic_cosim.so $@
 
