@@ -7,7 +7,7 @@ CORNER ?= tt
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts)
 SHIM_DIR := $(abspath $(BUILD))/ngspice-src
 
-.PHONY: all venv logic test adc sizing clean
+.PHONY: all venv logic timing test adc sizing clean
 
 all: venv logic
 
@@ -47,6 +47,10 @@ $(BUILD)/dunmerge_logic_cosim.so: rtl/dunmerge_logic.sv rtl/dunmerge_logic_cosim
 	grep -qF 'verilator_shim.o: $(SHIM_DIR)/verilator_shim.cpp' $(BUILD)/cosim/dunmerge_logic_cosim_obj_dir/verilator_shim.d || (echo "vlnggen did not compile the patched shim"; exit 1)
 	test -f $(BUILD)/cosim/dunmerge_logic_cosim.so || (cat $(BUILD)/cosim/vlnggen.log; exit 1)
 	cp $(BUILD)/cosim/dunmerge_logic_cosim.so $@
+
+# Time the logic's rail-to-line path at the slow Liberty corner
+timing:
+	rtl/time_logic.sh $(abspath $(BUILD))/timing
 
 # Run the converter at typical
 adc: venv logic

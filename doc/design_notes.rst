@@ -10,9 +10,27 @@ Logic outputs above bit 31 lost in co-simulation
 In the first co-simulation of the logic, ``trk`` and the first DAC line stayed low
 although the RTL drove them high. ngspice's Verilator shim tests each output bit
 with ``1 << i``, a 32-bit shift, so bits 32 to 39 of the 40-bit output vector read
-bits 0 to 7 again. The Makefile now builds the library against a copy of the shim,
-made outside the project in ``$TMPDIR/dunmerge-ngspice-src``, in which the shifts
-are 64-bit, and stops if vlnggen did not compile that copy.
+bits 0 to 7 again. The Makefile now builds the library against a copy of the shim
+in ``build/ngspice-src``, in which the shifts are 64-bit, and stops if vlnggen did
+not compile that copy.
+
+Logic build failed beside another checkout and under make -s
+-------------------------------------------------------------
+
+The patched shim was first copied to ``$TMPDIR/dunmerge-ngspice-src``, one folder
+for every checkout on the machine. A checkout that found the copy missing or older
+than the installed shim removed and rewrote it, so a build in another checkout
+could lose its source while compiling. Separately, ``make -s logic`` always failed.
+The check looked for the compiler's command line in vlnggen's log, and ``-s``
+reaches vlnggen's inner make through ``MAKEFLAGS`` and hides that line.
+
+The copy is now made in each checkout's own ``build/ngspice-src``. The check reads
+the dependency file that the compiler writes for the shim object
+(``verilator_shim.d`` in the Verilator object folder), which names the source
+actually compiled whatever make echoes. Two fresh clones built with ``make logic``
+at the same time, and ``make -s logic`` after ``make clean``, both pass. With the
+search path pointed back at the installed shim, the build stops with "vlnggen did
+not compile the patched shim".
 
 Sequencer stuck after a reset held from time zero
 -------------------------------------------------
