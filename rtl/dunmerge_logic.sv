@@ -73,12 +73,14 @@ module dunmerge_logic (
         end
     end
 
-    logic [2:0] hi1, hi2, hi3, lo1, lo2;
-    assign hi1 = hi[0];
-    assign hi2 = hi[1];
-    assign hi3 = hi[2];
-    assign lo1 = lo[0];
-    assign lo2 = lo[1];
+    // Merge the live rails into the held decisions
+    // A line follows its open cycle's rail directly, so the register is out of the
+    // rail-to-line path and only keeps the line once the rail returns to reset.
+    logic [2:0] hi1, hi2, lo1, lo2;
+    assign hi1 = hi[0] | ({3{open_cycle[0]}} & rail_hi);
+    assign hi2 = hi[1] | ({3{open_cycle[1]}} & rail_hi);
+    assign lo1 = lo[0] | ({3{open_cycle[0]}} & rail_lo);
+    assign lo2 = lo[1] | ({3{open_cycle[1]}} & rail_lo);
 
     // Drive DAC1, pre-shifted up
     // Lines 7 to 0 are the groups Ma, Mb, Y, X, P, Q1, Q2 and R. Bit 0 of a
@@ -103,7 +105,7 @@ module dunmerge_logic (
     endfunction
 
     logic [5:0] code;
-    assign code = {ones(hi1), ones(hi2), ones(hi3)};
+    assign code = {ones(hi[0]), ones(hi[1]), ones(hi[2])};
 
     // Register the code at the end of cycle 3
     always_ff @(negedge clk or negedge rst_n) begin
