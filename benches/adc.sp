@@ -2,7 +2,8 @@
 .param fs=40e6 fin={17/64*fs} amplitude=0.82 phase=0
 .param frames=66
 
-.model dunmerge_logic_model d_cosim(simulation="$ROOT/build/dunmerge_logic_cosim.so" delay=440p)
+.include $ROOT/benches/logic_delay.inc
+.model dunmerge_logic_model d_cosim(simulation="$ROOT/build/dunmerge_logic_cosim.so" delay={logic_delay})
 .include $ROOT/blocks/dunmerge.spice
 .options klu
 

@@ -1,7 +1,8 @@
 * dunmerge DAC settling in the 011 case and its mirror
 .param offset=10m
 
-.model dunmerge_logic_model d_cosim(simulation="$ROOT/build/dunmerge_logic_cosim.so" delay=440p)
+.include $ROOT/benches/logic_delay.inc
+.model dunmerge_logic_model d_cosim(simulation="$ROOT/build/dunmerge_logic_cosim.so" delay={logic_delay})
 .include $ROOT/blocks/dunmerge.spice
 .options klu
 

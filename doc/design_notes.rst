@@ -120,3 +120,41 @@ self-timed reset alone to 2.2 ns. With both, the comparators reset as soon as al
 three have decided, and their input pairs cut off at once. The settling bench now
 gives 1.09 ns at ss_hot. The precharged tail costs comparator delay (1.06 ns to
 1.21 ns at ss_cold, 10 mV) and middle offset (4.47 mV to 5.09 mV sigma at typical).
+
+Decision latch in the rail-to-line path
+---------------------------------------
+
+A comparator decision must reach the DAC driver lines within 0.5 ns at the slow
+Liberty corner, ss_100C_1v60. ``make timing`` synthesises the logic with Yosys,
+sizes it with OpenROAD's resizer against that budget (no placement, no wires), and
+times it in OpenSTA with a 100 ps rising rail and 15 fF on every line. The first
+logic drove the lines from the set-only latches alone, so every rail reached its
+line through a latch enable and the latch's enable-to-output delay. That run gave
+1.584 ns, of which the latch (dlxtp, made in one drive strength only) took 0.85 ns.
+
+Each line is now driven by the OR of its held decision and its cycle's live rail,
+gated exactly as the latch enable is. The line moves with the live rail, and the
+latch only keeps it after the rail returns to reset, so the latch is out of the
+path. The same command now gives 0.745 ns through three gates. This is still over
+the 0.5 ns budget, and the converter benches carry the timed figure until the flow
+times the placed logic.
+
+Note that the live rail must stay high until the held decision has reached the
+line, or the line dips. The command prints that time as ``held_to_line_ns``
+(1.724 ns from the rising rail). The Icarus tests show a line following its rail,
+holding after the rail resets and ignoring a rail that arrives after its cycle's
+falling edge, and they walk all 64 codes through both switching tables.
+
+Logic delay in the converter benches
+------------------------------------
+
+The benches gave the logic 440 ps of co-simulation delay, a 0.5 ns chain, before
+the logic was timed. The chain from a rail crossing vdd/2 to a driver input at
+mid-swing is the input bridge's 10 ps, the d_cosim delay and half of the output
+bridge's 100 ps edge. Both converter decks now take the delay from the parameter
+``logic_delay`` in ``benches/logic_delay.inc``, 690 ps, so the chain equals the
+timed 0.745 ns rounded up to 0.75 ns.
+
+d_cosim has one delay for every output, so ``trk`` and the code outputs are also
+delayed by 690 ps, although their paths start at the clock and ``make timing`` does
+not time them.

@@ -90,6 +90,7 @@ if {$live > 0} {
 create_clock -name rails -period 10 -waveform {0 5} $rails
 set_propagated_clock [all_clocks]
 set_output_delay 0 -clock rails $lines
+set_false_path -fall_from [get_clocks rails]
 set latched {}
 foreach line $lines {
     if {[dict exists $figures [get_full_name $line]]} {
@@ -105,12 +106,23 @@ if {[llength $latched] > 0} {
     report_checks -rise_from [get_clocks rails] -to $latched -format full_clock_expanded
 }
 
+# Take the time at which held decisions reach the lines
+# A line that also follows a live rail can dip if the rail resets before this time.
+set latch_outputs [get_pins -of_objects [get_cells -filter "ref_name =~ *dl*"] -filter "direction == output"]
+set held 0
+if {[llength $latch_outputs] > 0} {
+    foreach end [find_timing_paths -through $latch_outputs -to $lines -path_delay max] {
+        set held [expr {max($held, [$end data_arrival_time] * 1e9)}]
+    }
+}
+
 # Report the worst line
 if {[dict size $figures] == 0} {
     puts "no rail-to-line path found"
     exit 1
 }
 puts "lines timed: $live through live rails, [llength $latched] through latch enables"
+puts [format "held_to_line_ns = %.3f" $held]
 puts [format "rail_to_line_ns = %.3f" [tcl::mathfunc::max {*}[dict values $figures]]]
 EOF
 sta -no_splash -exit time.tcl | tee time.log
