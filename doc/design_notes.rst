@@ -10,9 +10,27 @@ Logic outputs above bit 31 lost in co-simulation
 In the first co-simulation of the logic, ``trk`` and the first DAC line stayed low
 although the RTL drove them high. ngspice's Verilator shim tests each output bit
 with ``1 << i``, a 32-bit shift, so bits 32 to 39 of the 40-bit output vector read
-bits 0 to 7 again. The Makefile now builds the library against a copy of the shim,
-made outside the project in ``$TMPDIR/dunmerge-ngspice-src``, in which the shifts
-are 64-bit, and stops if vlnggen did not compile that copy.
+bits 0 to 7 again. The Makefile now builds the library against a copy of the shim
+in ``build/ngspice-src``, in which the shifts are 64-bit, and stops if vlnggen did
+not compile that copy.
+
+Logic build failed beside another checkout and under make -s
+-------------------------------------------------------------
+
+The patched shim was first copied to ``$TMPDIR/dunmerge-ngspice-src``, one folder
+for every checkout on the machine. A checkout that found the copy missing or older
+than the installed shim removed and rewrote it, so a build in another checkout
+could lose its source while compiling. Separately, ``make -s logic`` always failed.
+The check looked for the compiler's command line in vlnggen's log, and ``-s``
+reaches vlnggen's inner make through ``MAKEFLAGS`` and hides that line.
+
+The copy is now made in each checkout's own ``build/ngspice-src``. The check reads
+the dependency file that the compiler writes for the shim object
+(``verilator_shim.d`` in the Verilator object folder), which names the source
+actually compiled whatever make echoes. Two fresh clones built with ``make logic``
+at the same time, and ``make -s logic`` after ``make clean``, both pass. With the
+search path pointed back at the installed shim, the build stops with "vlnggen did
+not compile the patched shim".
 
 Sequencer stuck after a reset held from time zero
 -------------------------------------------------
@@ -143,3 +161,41 @@ the input (37 fF at a 0.45 V plate, 74 fF at 1.05 V). It cannot be made smaller,
 because its on-resistance sets the tracking error near 0.85 V at ss_cold. The unit
 was raised from 2 µm to 3 µm instead (19.8 fF), and every switch and gate of the
 drivers was scaled with it, so the parasitic share fell from about 35% to 16%.
+
+Decision latch in the rail-to-line path
+---------------------------------------
+
+A comparator decision must reach the DAC driver lines within 0.5 ns at the slow
+Liberty corner, ss_100C_1v60. ``make timing`` synthesises the logic with Yosys,
+sizes it with OpenROAD's resizer against that budget (no placement, no wires), and
+times it in OpenSTA with a 100 ps rising rail and 15 fF on every line. The first
+logic drove the lines from the set-only latches alone, so every rail reached its
+line through a latch enable and the latch's enable-to-output delay. That run gave
+1.584 ns, of which the latch (dlxtp, made in one drive strength only) took 0.85 ns.
+
+Each line is now driven by the OR of its held decision and its cycle's live rail,
+gated exactly as the latch enable is. The line moves with the live rail, and the
+latch only keeps it after the rail returns to reset, so the latch is out of the
+path. The same command now gives 0.745 ns through three gates. This is still over
+the 0.5 ns budget, and the converter benches carry the timed figure until the flow
+times the placed logic.
+
+Note that the live rail must stay high until the held decision has reached the
+line, or the line dips. The command prints that time as ``held_to_line_ns``
+(1.724 ns from the rising rail). The Icarus tests show a line following its rail,
+holding after the rail resets and ignoring a rail that arrives after its cycle's
+falling edge, and they walk all 64 codes through both switching tables.
+
+Logic delay in the converter benches
+------------------------------------
+
+The benches gave the logic 440 ps of co-simulation delay, a 0.5 ns chain, before
+the logic was timed. The chain from a rail crossing vdd/2 to a driver input at
+mid-swing is the input bridge's 10 ps, the d_cosim delay and half of the output
+bridge's 100 ps edge. Both converter decks now take the delay from the parameter
+``logic_delay`` in ``benches/logic_delay.inc``, 690 ps, so the chain equals the
+timed 0.745 ns rounded up to 0.75 ns.
+
+d_cosim has one delay for every output, so ``trk`` and the code outputs are also
+delayed by 690 ps, although their paths start at the clock and ``make timing`` does
+not time them.
