@@ -7,7 +7,7 @@ CORNER ?= tt
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts)
 SHIM_DIR ?= $(or $(TMPDIR),/tmp)/dunmerge-ngspice-src
 
-.PHONY: all venv logic test adc sizing clean
+.PHONY: all venv logic gds test adc sizing clean
 
 all: venv logic
 
@@ -44,14 +44,19 @@ $(BUILD)/dunmerge_logic_cosim.so: rtl/dunmerge_logic.sv rtl/dunmerge_logic_cosim
 	test -f $(BUILD)/cosim/dunmerge_logic_cosim.so || (cat $(BUILD)/cosim/vlnggen.log; exit 1)
 	cp $(BUILD)/cosim/dunmerge_logic_cosim.so $@
 
+# Draw the DAC layout
+gds: venv
+	$(PYTHON) layout/dunmerge_cdac.py
+
 # Run the converter at typical
 adc: venv logic
 	$(PYTHON) -m dunmerge.adc_run --corner $(CORNER)
 
 # Run the tests and the sign-off
-test: venv logic
+test: venv logic gds
 	$(PYTHON) -m pytest -q -rA tests
 	signoff run signoff/dunmerge.toml
+	signoff run signoff/cdac.toml
 
 # Sweep the sizing tables
 sizing:

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Capacitive DAC netlist generator."""
 import csv
+import math
 import os
-import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GROUPS = [("ma", 8, True), ("mb", 8, True), ("y", 8, False), ("x", 4, False),
@@ -31,6 +31,13 @@ BASE_CU = 2.0 * (2.0 + 0.15) ** 2
 SIZES = {units: {key: max(0.42, round(width * CU / BASE_CU, 2)) for key, width in sizes.items()}
          for units, sizes in BASE_SIZES.items()}
 C_TOP = 1.2 * 37 * CU
+# Drawn array, ring and fill included, and the transistor finger limit
+ARRAY_COLUMNS = 12
+ARRAY_ROWS = 10
+DUMMIES = (ARRAY_COLUMNS * ARRAY_ROWS - 2 * 37) // 2
+FINGER_UM = 2.5
+SD_UM = 0.29
+GRID_UM = 0.005
 RON = {"ref": 5094, "ss": 1099, "cm": 7046}
 CGG = {"nfet": 1.1, "pfet": 1.3}
 
@@ -50,14 +57,22 @@ def delay_ps(wn, load):
     return width, points[-1][1]
 
 
+def fingers(w):
+    """Return the finger count and finger width that the layout draws for a width."""
+    count = max(1, math.ceil(w / FINGER_UM - 1e-9))
+    return count, round(w / count / GRID_UM) * GRID_UM
+
+
 def mos(name, d, g, s, b, kind, w, l=0.15):
-    if w > 2.5:
-        wf = w / 2
-        geo = (f"nf=2 as={2*0.29*wf:.4g} ad={0.29*wf:.4g} "
-               f"ps={4*(wf+0.29):.4g} pd={2*(wf+0.29):.4g}")
-    else:
-        geo = f"as={0.29*w:.4g} ad={0.29*w:.4g} ps={2*(w+0.29):.4g} pd={2*(w+0.29):.4g}"
-    return f"x{name} {d} {g} {s} {b} sky130_fd_pr__{kind}_01v8 w={w:g} l={l:g} {geo}"
+    count, finger = fingers(w)
+    sources = count // 2 + 1
+    drains = (count + 1) // 2
+    geo = (f"as={sources*SD_UM*finger:.4g} ad={drains*SD_UM*finger:.4g} "
+           f"ps={sources*2*(finger+SD_UM):.4g} pd={drains*2*(finger+SD_UM):.4g}")
+    if count > 1:
+        geo = f"nf={count} " + geo
+    return (f"x{name} {d} {g} {s} {b} sky130_fd_pr__{kind}_01v8 w={count*finger:.4g} l={l:g} "
+            f"{geo}")
 
 
 def gate_reason(kind, equivalent, load):
@@ -151,10 +166,6 @@ def driver(units):
     for side in ("p", "n"):
         out += switches(s, series, side, f"{side}_refb", f"{side}_ss")
         out.append("")
-
-    out.append("* wire loads")
-    for name in ("p_refb", "n_refb", "p_ss", "n_ss", "cm", "cmb"):
-        out.append(f"cw{name} {name} vss 1f")
     out.append(f".ends dunmerge_cdac_driver{units}")
     return out
 
@@ -193,10 +204,6 @@ def plain_driver(units):
     for side, bar, buffered in (("p", "upb", "dnd"), ("n", "dnb", "upd")):
         out += switches(s, series, side, bar, buffered)
         out.append("")
-
-    out.append("* wire loads")
-    for name in ("upb", "dnb", "upd", "dnd", "cm", "cmb"):
-        out.append(f"cw{name} {name} vss 1f")
     out.append(f".ends dunmerge_cdac_plain{units}")
     return out
 
@@ -234,19 +241,10 @@ def main():
         lines.append("")
     lines.append("* dummy ring and fill")
     lines.append("* Both plates of every dummy are on vss, so they carry no signal charge.")
+    lines.append("* Wire loads come from the extracted layout.")
     for side in ("p", "n"):
-        for k in range(1, 24):
+        for k in range(1, DUMMIES + 1):
             lines.append(f"xd{side}_{k} vss vss sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM:g} l={UNIT_UM:g}")
-    lines.append("")
-    lines.append("* wire loads")
-    lines.append("* top plates, 35 fF for a 2 um unit, grown with the array's pitch")
-    pitch = (UNIT_UM + 1.0) / 3.0
-    lines.append(f"cwtopp topp vss {35 * pitch:.0f}f")
-    lines.append(f"cwtopn topn vss {35 * pitch:.0f}f")
-    for side in ("p", "n"):
-        for name, units, _ in GROUPS:
-            lines.append(f"cwbot_{side}_{name} bot_{side}_{name} vss "
-                         f"{(1 + 0.5 * units) * pitch:.2g}f")
     lines.append(".ends dunmerge_cdac")
     path = os.path.join(ROOT, "blocks", "dunmerge_cdac.spice")
     with open(path, "w") as handle:
