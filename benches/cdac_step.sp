@@ -1,5 +1,10 @@
 * DAC step settling, 011 case and its mirror
 
+* loads that are not drawn cells under the DAC layout configuration
+.include $ROOT/blocks/dunmerge_comparator.spice
+.include $ROOT/blocks/dunmerge_comparator_mid.spice
+.include $ROOT/blocks/dunmerge_decap.spice
+
 * logic output stage between source and DAC pin
 .subckt line_driver source_in out vdd vss
 rsource source_in in 50

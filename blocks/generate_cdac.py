@@ -28,14 +28,20 @@ CU = 2.0 * (UNIT_UM + 0.15) ** 2
 BASE_CU = 2.0 * (2.0 + 0.15) ** 2
 
 # Scale every width with the unit, so each group keeps its time constants
-SIZES = {units: {key: max(0.42, round(width * CU / BASE_CU, 2)) for key, width in sizes.items()}
+# The extracted wiring adds about 20 fF to each decode node of the 8-unit drivers,
+# against 1 fF estimated, so their decode gates are grown further.
+SWITCHES = ("wref", "wss", "wcm_n", "wcm_p")
+DECODE_SCALE = {8: 2.0, 4: 1.0, 2: 1.0, 1: 1.0}
+SIZES = {units: {key: max(0.42, round(width * CU / BASE_CU
+                                      * (1 if key in SWITCHES else DECODE_SCALE[units]), 2))
+                 for key, width in sizes.items()}
          for units, sizes in BASE_SIZES.items()}
 C_TOP = 1.2 * 37 * CU
 # Drawn array, ring and fill included, and the transistor finger limit
 ARRAY_COLUMNS = 12
 ARRAY_ROWS = 10
 DUMMIES = (ARRAY_COLUMNS * ARRAY_ROWS - 2 * 37) // 2
-FINGER_UM = 2.5
+FINGER_UM = 4.0
 SD_UM = 0.29
 GRID_UM = 0.005
 RON = {"ref": 5094, "ss": 1099, "cm": 7046}

@@ -21,12 +21,13 @@ UNIT = cdac.UNIT_UM
 PITCH_X = UNIT + 1.6
 PITCH_Y = UNIT + 1.9
 MARGIN = 0.5
-TRACK = 0.4
+TRACK = 0.5
+BUS_PITCH = 0.8
 
 # Transistor rows
 SD = cdac.SD_UM
 GATE = 0.15
-TRACK_PITCH = 0.4
+TRACK_PITCH = 0.6
 
 cell = gdstk.Cell("dunmerge_cdac")
 
@@ -171,14 +172,15 @@ def transistor(x, base, device, top_pad):
     top = base + finger
     implant = "nsdm" if device["kind"] == "nfet" else "psdm"
     box("diff", x, base, x + width, top)
-    gate_x = x + width + 0.3
-    box(implant, x - 0.125, base - 0.125, gate_x + 0.275, top + 0.125)
+    gate_x = x + SD / 2 + 2 * (GATE + SD)
+    following = max(x + width + 0.4, x + 1.35)
+    box(implant, x - 0.125, base - 0.125, following - 0.125, top + 0.125)
 
     # gates and their bar
     for index in range(count):
         left = x + SD + index * (GATE + SD)
         box("poly", left, base - 0.13, left + GATE, top + 0.2)
-    box("poly", x + SD, top + 0.2, gate_x + 0.165, top + 0.53)
+    box("poly", x + SD, top + 0.2, max(gate_x + 0.165, x + width - SD), top + 0.53)
     square("licon", gate_x, top + 0.365, 0.17)
     box("npc", gate_x - 0.2, top + 0.18, gate_x + 0.2, top + 0.55)
     box("li", gate_x - 0.125, top + 0.2, gate_x + 0.125, top + 0.53)
@@ -205,7 +207,7 @@ def transistor(x, base, device, top_pad):
     for xy in ((sources[0], base - 0.48), (drains[0], middle), (gate_x, top + 0.365)):
         via12(*xy)
     top_pad.append(top + 0.53)
-    return gate_x + 0.4, {"s": (sources[0], base - 0.48), "d": (drains[0], middle),
+    return following, {"s": (sources[0], base - 0.48), "d": (drains[0], middle),
                             "g": (gate_x, top + 0.365)}
 
 
@@ -236,8 +238,11 @@ def parse_driver(lines):
     return ports, devices
 
 
-def draw_driver(y, index, units, held, port_x):
-    """Draw one driver row at height y and return its track of every net."""
+def draw_driver(y, index, units, held, reach):
+    """Draw one driver row at height y and return its track of every net.
+
+    Each track spans its contacts and the x that reach gives for its net.
+    """
     name = cdac.GROUPS[7 - index][0]
     lines = cdac.driver(units) if held else cdac.plain_driver(units)
     ports, devices = parse_driver(lines)
@@ -248,35 +253,50 @@ def draw_driver(y, index, units, held, port_x):
     contacts = []
     top_pad = []
 
-    # NMOS on the left, PMOS in the well on the right
-    x = 1.1
-    boundary = None
-    for kind in ("nfet", "pfet"):
-        start = x
-        for device in [d for d in devices if d["kind"] == kind]:
+    # p-side switches, decode, n-side switches, each in an NMOS and a PMOS run
+    def part(kind, where):
+        return [d for d in devices if d["kind"] == kind and where(d)]
+
+    def switch(side):
+        return lambda d: f"bot_{side}" in (d["d"], d["s"])
+
+    def decode(d):
+        return not switch("p")(d) and not switch("n")(d)
+
+    runs = [("nfet", part("nfet", switch("p"))),
+            ("pfet", part("pfet", switch("p")) + part("pfet", decode)),
+            ("nfet", part("nfet", decode) + part("nfet", switch("n"))),
+            ("pfet", part("pfet", switch("n")))]
+    x = 0.1
+    for kind, members in runs:
+        well = x
+        start = x + (1.4 if kind == "nfet" else 1.0)
+        x = start
+        for device in members:
             x, pins = transistor(x, base, device, top_pad)
             contacts += [(rename.get(device[t], f"{name}_{device[t]}"), *pins[t]) for t in "sdg"]
         tap_strip(kind, start - 1.0 if kind == "nfet" else start - 0.7, x - 0.4, base)
         tap_x = start - 0.8 if kind == "nfet" else start - 0.5
         via12(tap_x, base - 1.155)
         contacts.append(("vss" if kind == "nfet" else "vdd", tap_x, base - 1.155))
-        if kind == "nfet":
-            boundary = x + 0.2
-            x = boundary + 1.0
+        x += 0.2
+        if kind == "pfet":
+            box("nwell", well, base - 1.6, x, max(top_pad) + 0.2)
     end = x
-    box("nwell", boundary, base - 1.6, end + 0.2, max(top_pad) + 0.2)
 
     # one met1 track for every net, met2 from each contact up to its track
     nets = list(dict.fromkeys(["vss", "vdd", "vref", "vcm"] + [c[0] for c in contacts]))
     first = max(top_pad) + 0.6
     tracks = {net: first + k * TRACK_PITCH for k, net in enumerate(nets)}
     for net, track_y in tracks.items():
-        box("met1", 0, track_y - 0.13, port_x, track_y + 0.13)
+        xs = [cx for n, cx, _ in contacts if n == net] + reach.get(net, [])
+        box("met1", min(xs) - 0.2, track_y - 0.13, max(xs) + 0.2, track_y + 0.13)
     for net, cx, cy in contacts:
         vertical("met2", cx, cy, tracks[net], 0.26)
         via12(cx, tracks[net])
     for port in ("up", "dn"):
-        label("met1", rename[port], 0.2, tracks[rename[port]])
+        net = rename[port]
+        label("met1", net, min(cx for n, cx, _ in contacts if n == net), tracks[net])
     return tracks, end, tracks[nets[-1]] + 0.6
 
 
@@ -292,23 +312,24 @@ def dry_run(function, *args):
 
 def main():
     nets = placement()
-    bus_nets = ["vss"] + [f"bot_{side}_{name}" for name, _, _ in cdac.GROUPS for side in "pn"]
-    bus_y = {net: -2.5 - k * 0.6 for k, net in enumerate(bus_nets)}
+    bus_nets = ["vss"] + [f"bot_{side}_{name}" for side in "pn" for name, _, _ in cdac.GROUPS]
+    bus_y = {net: -2.5 - k * BUS_PITCH for k, net in enumerate(bus_nets)}
     reach = draw_array(nets, bus_y)
 
-    # drivers stacked below the buses, ports in columns to their right
-    rows = [dry_run(draw_driver, 0, 7 - k, units, held, 1)
+    # drivers stacked below the buses, bottom plates rising on their left
+    rise_x = {net: -1.0 - k * 1.2 for k, net in enumerate(bus_nets)}
+    rows = [dry_run(draw_driver, 0, 7 - k, units, held, {})
             for k, (_, units, held) in enumerate(cdac.GROUPS)]
-    port_x = max([row[1] for row in rows] + [cdac.ARRAY_COLUMNS * PITCH_X]) + 1.0
-    rise_x = {net: port_x + 0.5 + k * 0.8 for k, net in enumerate(bus_nets)}
     common = ["vss", "vdd", "vref", "vcm", "hold"]
-    common_x = {net: rise_x[bus_nets[-1]] + 1.0 + k * 0.6 for k, net in enumerate(common)}
-    right = common_x[common[-1]] + 0.5
+    common_x = {net: max(row[1] for row in rows) + 1.0 + k * 0.6 for k, net in enumerate(common)}
+    ends = {net: [x] for net, x in rise_x.items()}
+    for net, x in common_x.items():
+        ends[net] = ends.get(net, []) + [x]
     y = bus_y[bus_nets[-1]] - 2.0
     seen = {}
     for k, (name, units, held) in enumerate(cdac.GROUPS):
         y -= rows[k][2]
-        tracks, _, _ = draw_driver(y, 7 - k, units, held, right)
+        tracks, _, _ = draw_driver(y, 7 - k, units, held, ends)
         y -= 1.0
         for net in (f"bot_p_{name}", f"bot_n_{name}") + (("vss",) if k == 0 else ()):
             via12(rise_x[net], tracks[net])
@@ -326,8 +347,7 @@ def main():
 
     # bottom-plate buses
     for net in bus_nets:
-        low, high = reach[net]
-        box("met2", low - 0.2, bus_y[net] - 0.15, rise_x[net] + 0.25, bus_y[net] + 0.15)
+        box("met2", rise_x[net] - 0.25, bus_y[net] - 0.15, reach[net][1] + 0.2, bus_y[net] + 0.15)
 
     library = gdstk.Library("dunmerge_cdac", unit=1e-6, precision=1e-9)
     library.add(cell)
