@@ -24,8 +24,14 @@ BASE_SIZES = {
 # A 3 um unit in place of 2 um raises the input-referred LSB, which the sampler and
 # comparator gates on the top plate had cut to 29.6 mV at typical.
 UNIT_UM = 3.0
-CU = 2.0 * (UNIT_UM + 0.15) ** 2
-BASE_CU = 2.0 * (2.0 + 0.15) ** 2
+
+
+def mim_ff(w, l):
+    return 2.0 * (w + 0.15) * (l + 0.15)
+
+
+CU = mim_ff(UNIT_UM, UNIT_UM)
+BASE_CU = mim_ff(2.0, 2.0)
 
 # Scale every width with the unit, so each group keeps its time constants
 # The extracted wiring adds about 20 fF to each decode node of the 8-unit drivers,
