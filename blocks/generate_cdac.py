@@ -34,13 +34,7 @@ CU = mim_ff(UNIT_UM, UNIT_UM)
 BASE_CU = mim_ff(2.0, 2.0)
 
 # Scale every width with the unit, so each group keeps its time constants
-# The extracted wiring adds about 20 fF to each decode node of the 8-unit drivers,
-# against 1 fF estimated, so their decode gates are grown further.
-SWITCHES = ("wref", "wss", "wcm_n", "wcm_p")
-DECODE_SCALE = {8: 2.0, 4: 1.0, 2: 1.0, 1: 1.0}
-SIZES = {units: {key: max(0.42, round(width * CU / BASE_CU
-                                      * (1 if key in SWITCHES else DECODE_SCALE[units]), 2))
-                 for key, width in sizes.items()}
+SIZES = {units: {key: max(0.42, round(width * CU / BASE_CU, 2)) for key, width in sizes.items()}
          for units, sizes in BASE_SIZES.items()}
 C_TOP = 1.2 * 37 * CU
 # Drawn array, ring and fill included, and the transistor finger limit

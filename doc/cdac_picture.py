@@ -39,7 +39,7 @@ def main():
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title("dunmerge_cdac: unit array above, bottom-plate buses, eight drivers")
-    axes.legend(loc="lower left", fontsize=6, framealpha=0.9)
+    axes.legend(loc="upper right", fontsize=6, framealpha=0.9)
     figure.tight_layout()
     figure.savefig(PNG)
     print(f"wrote {PNG} ({os.path.getsize(PNG) // 1024} kB)")

@@ -102,3 +102,54 @@ self-timed reset alone to 2.2 ns. With both, the comparators reset as soon as al
 three have decided, and their input pairs cut off at once. The settling bench now
 gives 1.09 ns at ss_hot. The precharged tail costs comparator delay (1.06 ns to
 1.21 ns at ss_cold, 10 mV) and middle offset (4.47 mV to 5.09 mV sigma at typical).
+
+Implant gaps between drawn transistors
+--------------------------------------
+
+The first drawn drivers gave each transistor its own N+ or P+ implant, 0.125 µm
+around its diffusion. Neighbours 0.3 µm apart then left implant gaps under the
+0.38 µm spacing rule (nsdm.1, psdm.1) at every device boundary. Each transistor's
+implant now runs up to the next one, so a run of devices has one unbroken implant.
+
+Via2 too close to a MIM top plate in Magic
+------------------------------------------
+
+KLayout passed a via2 0.13 µm from the MIM top plate of its own unit, but Magic's
+rule (capm.8) counts the via2's metal surround and flagged all 240 units. The
+bottom plate now reaches 0.5 µm below the top plate, the via2 sits 0.19 µm from
+it, and the rows are 4.9 µm apart to keep every bottom plate 1.34 µm from the next
+unit's top plate.
+
+Substrate tap at a well edge
+----------------------------
+
+An NMOS run that followed a PMOS run started its substrate tap 0.1 µm from the
+N-well, and Magic reported N-well width and spacing errors there. An NMOS run now
+starts 1.4 µm after the well, which leaves its tap 0.4 µm clear.
+
+Gate contacts beside a taller neighbour
+---------------------------------------
+
+Each gate contact sits on the poly bar above its own diffusion. Where the next
+transistor was wider, its diffusion and implant came within 0.17 µm of that
+contact (licon.14, licon.9). The next transistor now starts at least 0.32 µm past
+the contact.
+
+Extracted decode wiring slowed the DAC step
+-------------------------------------------
+
+The cdac_step bench settled in 0.40 ns at ss_hot on the schematic and in 0.83 ns on
+the first extracted layout, against the 0.8 ns row. Copies of that run's deck with
+groups of extracted capacitors removed showed the cause: the decode nodes of the
+8-unit drivers carried 20 to 30 fF of wiring each, against the 1 fF that the
+generator had estimated, and removing them gave 0.55 ns. Each driver row is now
+drawn in runs (p-side switches, decode, n-side switches), so every switch gate and
+bottom plate stays near its devices, and the input tracks end at their last
+contact. This gives 0.798 ns.
+
+Growing the decode gates of the 8-unit drivers would give margin (0.75 ns at twice
+the width), but it also loads ``hold``. The converter's hold generator drives the
+hold inputs of four such drivers, and at 1.25 times the width the dac_settle bench
+took 2.53 ns at ss_hot, against 1.13 ns at the planned width. The planned widths
+are kept, and the margin of the step row stays thin until the hold buffer or the
+driver wiring is reworked.
