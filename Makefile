@@ -7,7 +7,7 @@ CORNER ?= tt
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts)
 SHIM_DIR := $(abspath $(BUILD))/ngspice-src
 
-.PHONY: all venv logic timing test adc crossings sizing clean
+.PHONY: all venv logic timing gds test adc crossings sizing clean
 
 all: venv logic
 
@@ -52,6 +52,10 @@ $(BUILD)/dunmerge_logic_cosim.so: rtl/dunmerge_logic.sv rtl/dunmerge_logic_cosim
 timing:
 	rtl/time_logic.sh $(abspath $(BUILD))/timing
 
+# Draw the DAC layout
+gds: venv
+	$(PYTHON) layout/dunmerge_cdac.py
+
 # Run the converter at typical
 adc: venv logic
 	$(PYTHON) -m dunmerge.adc_run --corner $(CORNER)
@@ -61,9 +65,10 @@ crossings: venv logic
 	$(PYTHON) -m dunmerge.crossings
 
 # Run the tests and the sign-off
-test: venv logic
+test: venv logic gds
 	$(PYTHON) -m pytest -q -rA tests
 	signoff run signoff/dunmerge.toml
+	signoff run signoff/cdac.toml
 
 # Sweep the sizing tables
 sizing:
