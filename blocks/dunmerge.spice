@@ -33,7 +33,7 @@ xdecap vref vcm vss dunmerge_decap
 
 * logic: input bridges, sequencer and encoder, output bridges
 * Input bridges switch at mid-supply. The output bridges' 100 ps edges and the
-* co-simulation delay carry the logic's 0.5 ns budget from rail to driver input.
+* co-simulation delay (benches/logic_delay.inc) carry the timed rail-to-line path.
 abridge_in [lclk rst_n dp2 dp1 dp0 dn2 dn1 dn0]
 + [clk_d rst_d dp2_d dp1_d dp0_d dn2_d dn1_d dn0_d] dunmerge_bridge_in
 alogic [clk_d rst_d dp2_d dp1_d dp0_d dn2_d dn1_d dn0_d]
@@ -58,7 +58,7 @@ abridge_out [trk_d up1_7d up1_6d up1_5d up1_4d up1_3d up1_2d up1_1d up1_0d
 
 * wire loads
 * Routing between blocks: rails to the logic 10 fF, driver lines 5 fF, sampler
-* gate wires 40 fF, comparator clock 20 fF, hold 20 fF.
+* gate wires 40 fF, comparator clock 20 fF, hold 40 fF across both 3 um DACs.
 cwire_dp0 dp0 vss 10f
 cwire_dn0 dn0 vss 10f
 cwire_dp1 dp1 vss 10f
@@ -68,7 +68,7 @@ cwire_dn2 dn2 vss 10f
 cwire_trk trk vss 40f
 cwire_trkb trkb vss 40f
 cwire_cmpclk cmpclk vss 20f
-cwire_hold hold vss 20f
+cwire_hold hold vss 40f
 cwire_lclk lclk vss 5f
 cwire_up1_7 up1_7 vss 5f
 cwire_up1_6 up1_6 vss 5f

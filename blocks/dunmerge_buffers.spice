@@ -82,8 +82,17 @@ xhold_gate_na hold_bar trk_off hold_gate_stack vss sky130_fd_pr__nfet_01v8 w=0.8
 xhold_gate_nb hold_gate_stack trkb_off vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhold_gate_pa hold_bar trk_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhold_gate_pb hold_bar trkb_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xhold_n hold hold_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 120 ps into four gate loads and 20 fF of wire (delay table, 0.84 um)
-xhold_p hold hold_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* hold driver, tapered by three
+* hold gates the four pre-shift drivers of both DACs, about 150 um of gate with the 3 um
+* unit, and the comparator clock. A single 1 um stage left hold at 1.1 V when the first
+* comparison came at ss_hot.
+xhold_mid_n hold_mid hold_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhold_mid_p hold_mid hold_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xhold_pre_n hold_pre hold_mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 as=0.87 ad=0.435 ps=7.16 pd=3.58
+xhold_pre_p hold_pre hold_mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58
+xhold_n hold hold_pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ about 100 ps into 220 fF of gates and wire (delay table, 8 um row)
+xhold_p hold hold_pre vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
 
 * output pin buffers
 xout5_pre_n out5_mid di5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
