@@ -1,5 +1,5 @@
 * dunmerge converter record at 17/64 of the sample rate
-.param fs=40e6 fin={17/64*fs} amplitude=0.98 phase=0
+.param fs=40e6 fin={17/64*fs} amplitude=0.84 phase=0
 .param frames=66
 
 .include $ROOT/benches/logic_delay.inc

@@ -14,11 +14,11 @@ SIGNAL_BIN = 17
 # Sampling instant in a frame and effective LSB at typical, for the ideal-quantiser test
 # Both come from the adc run at typical on the schematic: its sample_time_ns and lsb_mv.
 SAMPLE_TIME_S = 8.53e-9
-LSB_V = 34.0e-3
+LSB_V = 30.1e-3
 
 # Differential input amplitude of the adc deck, -0.5 dBFS of the smallest full scale
-# (ff_hot, effective LSB 32.6 mV in the adc run with the 3 um unit), for the effective LSB
-INPUT_AMPLITUDE_V = 0.98
+# (ff_hot, effective LSB 27.9 mV in the adc run on the extracted DAC), for the effective LSB
+INPUT_AMPLITUDE_V = 0.84
 
 
 def codes(folder, vdd):
