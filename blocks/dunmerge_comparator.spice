@@ -7,10 +7,10 @@ xinp pp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 as=2.32 ad=1.16 ps
 xinn pn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 
 * cross-coupled latch
-xlnp xp xn pp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ minimum length for regeneration, ft 46 GHz at 0.8 V (gm/ID table)
-xlnn xn xp pn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xlpp xp xn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ ft 7 GHz at 0.8 V (gm/ID table), pulls the winning node up past the output threshold
-xlpn xn xp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlnp xp xn pp vss sky130_fd_pr__nfet_01v8 w=3 l=0.2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ twice the minimum area for the latch offset (3.34 to 3.1 mV sigma), 1.06 ns at ss_cold (comparator_delay)
+xlnn xn xp pn vss sky130_fd_pr__nfet_01v8 w=3 l=0.2 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xlpp xp xn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ matched to the NMOS, pulls the winning node up past the output threshold
+xlpn xn xp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * reset switches
 * The tail is precharged too, so the input pair is cut off in reset and gives its channel

@@ -20,12 +20,12 @@ xkbn pp inbn pp vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 as=1.044 ad=1.044 ps=7
 
 * cross-coupled latch
 * Pair A sits near 1.04 V in cycle 1, in strong inversion with little integration gain, so
-* the latch's own mismatch reached the input almost whole. Four times the latch area took
-* the offset sigma from 5.09 mV to 3.19 mV at typical and leaves the plate load alone.
-xlnp xp xn pp vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1.2 um2 for the latch offset, 1.10 ns at vcm and ss_cold (comparator_delay)
-xlnn xn xp pn vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xlpp xp xn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to the NMOS area, pulls the winning node up past the output threshold
-xlpn xn xp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* the latch's own mismatch reached the input almost whole. Eight times the first latch area
+* took the offset sigma from 5.09 mV to 2.95 mV at typical and leaves the plate load alone.
+xlnp xp xn pp vss sky130_fd_pr__nfet_01v8 w=6 l=0.4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 2.4 um2 for the latch offset, 1.06 ns worst at ss_cold (comparator_delay)
+xlnn xn xp pn vss sky130_fd_pr__nfet_01v8 w=6 l=0.4 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xlpp xp xn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ matched to the NMOS area, pulls the winning node up past the output threshold
+xlpn xn xp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.4 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * reset switches
 * The tail is precharged too, so the input pair is cut off in reset and gives its channel
