@@ -1,5 +1,5 @@
 * Sampler hold drift
-.param edge=100p open=7.5n move=7.8n swing=0.59 over=1.122 reach=0.01 settle=9n finish=22.5n
+.param edge=100p open=7.5n move=7.8n swing=0.572 over=1.122 reach=0.01 settle=9n finish=22.5n
 
 * eight DAC units
 .subckt units8 top bottom

@@ -47,4 +47,56 @@ run's log. Every figure is on the schematic.
 
 .. crossings start
 
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Limit
+     - ss_cold_high
+     - ff_hot_low
+     - ff_cold_high
+     - ss_rc_low
+     - ff_rc_high
+   * - comparator_delay
+     - delay_ns
+     - at most 1.5 ns
+     - 1.04
+     - 0.725
+     - 0.676
+     - 1.04
+     - 0.693
+   * - sampler_hold
+     - drift_mv
+     - at most 4.6 mV
+     - 2.29
+     - 40.8 (missed)
+     - 0.042
+     - 0.899
+     - 1.11
+   * - cdac_step
+     - settle_ns
+     - at most 0.8 ns
+     - 0.776
+     - 0.52
+     - 0.481
+     - 0.715
+     - 0.54
+   * - buffers_timing
+     - hold_margin_ps
+     - at least 0 ps
+     - 255
+     - 246
+     - 186
+     - 347
+     - 203
+   * - dac_settle
+     - settle_ns
+     - at most 1.5 ns
+     - 1.46
+     - 1.2
+     - 1.23
+     - 1.29
+     - 1.25
+
 .. crossings end

@@ -244,9 +244,45 @@ drawn in runs (p-side switches, decode, n-side switches), so every switch gate a
 bottom plate stays near its devices, and the input tracks end at their last
 contact. This gives 0.798 ns.
 
-Growing the decode gates of the 8-unit drivers would give margin (0.75 ns at twice
-the width), but it also loads ``hold``. The converter's hold generator drives the
-hold inputs of four such drivers, and at 1.25 times the width the dac_settle bench
-took 2.53 ns at ss_hot, against 1.13 ns at the planned width. The planned widths
-are kept, and the margin of the step row stays thin until the hold buffer or the
-driver wiring is reworked.
+Growing the decode gates of the 8-unit drivers gives margin, but it also loads
+``hold``, and with the first hold driver the dac_settle bench took 2.53 ns at
+ss_hot at 1.25 times the width. Once the hold driver was tapered (next note), the
+decode gates of the 8-unit class were doubled. The step then settles in 0.747 ns
+(``signoff sim signoff/cdac.toml cdac_step --corner ss_hot``, extracted layout) and
+the converter in 1.35 ns (``signoff sim signoff/dunmerge.toml dac_settle --corner
+ss_hot``, extracted DAC).
+
+Hold too slow for the 3 µm DAC
+------------------------------
+
+With the 3 µm unit the pre-shift drivers of both DACs hang about 150 µm of gate on
+``hold``, and its single 1 µm output stage had been sized for a quarter of that.
+With the logic's timed 0.75 ns delay, ``hold`` reached only 1.1 V when the first
+comparison came at ss_hot, the pre-shift had not finished, and dac_settle gave
+4.32 ns with an LSB of -0.31 mV. ``hold`` is now driven through a taper of three
+inverters ending in an 8 µm NMOS and a 16 µm PMOS, and the pre-shift gap stays
+positive at every corner (adc).
+
+Sampler distortion at ss_cold after the larger unit
+---------------------------------------------------
+
+The 3 µm unit doubles the sampler's load, so its time constant near the 0.85 V
+peak of its on-resistance doubled too. At ss_cold the adc record showed a third
+harmonic of -37 dBc and 33.34 dB SNDR (``signoff sim signoff/dunmerge.toml adc
+--corner ss_cold --samples 0``, schematic), with 0.34 dB to spare. Both sampler
+devices were widened 1.5 times, which gave 36.4 dB there. Twice the width gave
+only 36.5 dB and costs more of the LSB, since the sampler's channel is the largest
+parasitic on the plate while it tracks.
+
+Input beyond full scale at ff_hot on the extracted DAC
+------------------------------------------------------
+
+The adc deck's amplitude was first set to 0.98 V from the schematic's smallest
+effective LSB (32.6 mV at ff_hot). With the wider sampler and the extracted DAC,
+whose top plate carries 41 fF more than the schematic's estimate, ff_hot's
+effective LSB fell to 27.9 mV, the input clipped, and SNDR was 27.1 dB. The
+amplitude is now 0.84 V, -0.5 dBFS of that full scale. The other corners then run
+further below their own full scale, and the ideal 64-point floor at tt's LSB falls
+to 36.31 dB, under the 36.5 dB the linearity budget assumed. That test stays in as
+a listed miss.
+

@@ -5,7 +5,8 @@ The plan of dunmerge was reviewed for faults before the design work. The table
 below keeps each finding with its failing case, severity, the fix in the design,
 and the test or run that covers it with that run's result. Figures come from the CI
 run of ``signoff run signoff/dunmerge.toml`` on the schematic (transistor-level
-blocks with estimated wire loads) unless the row says otherwise. Case S1 comes from a second review of the plan.
+blocks with estimated wire loads) unless the row says otherwise. Case S1 comes from a second review of the plan,
+and cases 10 to 16 and S2 from the review of the first converter below.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +112,130 @@ blocks with estimated wire loads) unless the row says otherwise. Case S1 comes f
        routed netlist come with the flow.
      - Passed in RTL. The flow and its timing check are not built yet and stand in
        signoff/pending.
+
+
+Review of the first converter
+-----------------------------
+
+The first converter's netlists, benches and CI runs were read for faults before the
+corners were closed and the DAC was drawn. Figures in this table name their run,
+and say whether they come from the schematic or from the extracted DAC. Runs with
+``signoff sim`` were made outside CI on the design as it stood then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 10
+     - The 95th percentile of the largest difference between the three comparator
+       offsets was 0.47 LSB at ff_hot's effective LSB (27.0 mV), against a budget of
+       0.35 LSB, because the sampling capacitance had cut the LSB.
+     - high
+     - The plate capacitance was broken down (design notes, sampling capacitance).
+       The unit went from 2 µm to 3 µm with every driver scaled, the middle
+       comparator's latch got eight times its area and the outer one's twice.
+     - ``dunmerge/offset_budget.py`` with its tests, fed by ``signoff sim
+       signoff/dunmerge.toml comparator_offset --corner ff_hot --samples 40`` and
+       the adc's lsb_mv at ff_hot on the extracted DAC.
+     - 0.336 LSB at 28.18 mV (the smallest effective LSB of the four corners, ff_hot,
+       extracted DAC). The attempts are in the table below.
+   * - 11
+     - A latch in the rail-to-line path makes it about 1 ns at ss_100C_1v60, while
+       the benches gave the logic 440 ps.
+     - high
+     - Each line is driven by the OR of its held decision and its cycle's live rail,
+       so the latch only holds. The co-simulation delay is set from the timed path
+       in ``benches/logic_delay.inc``.
+     - ``make timing`` (Yosys, the resizer and OpenSTA at ss_100C_1v60, 15 fF lines,
+       no wires), then dac_settle at ss_hot on the extracted DAC.
+     - 1.58 ns before and 0.745 ns after the change, still over the 0.5 ns budget,
+       so the benches carry 0.75 ns. The settling row holds with it (README).
+       The held decision reaches the line 1.72 ns after its rail, later than the
+       self-timed reset drops the live rail, which the co-simulation cannot show.
+       Both stand in signoff/pending for the stock flow.
+   * - 12
+     - A model fed with offset sigmas cannot see a systematic offset.
+     - high
+     - The offset estimate keeps each sample with its mean, and the model will take
+       the same samples.
+     - ``tests/test_offset_budget.py`` moves one comparator's mean by a known amount.
+     - Passed. The model itself is later work and stands in signoff/pending.
+   * - 13
+     - Rows kept at crossings through new corners would rerun every row in CI.
+     - medium
+     - The crossings run from a configuration written under ``build/`` by ``make
+       crossings``, outside CI.
+     - doc/corners.rst holds the crossing table and the CPU time of each CI run.
+     - See doc/corners.rst.
+   * - 14
+     - A layout fault that patches only the script leaves the built GDS unchanged.
+     - medium
+     - The strap fault's entry in ``signoff/cdac.toml`` rebuilds with ``make gds``.
+     - The faults check of ``signoff run signoff/cdac.toml``.
+     - Caught by LVS. The encoder fault is later work, with the logic bench.
+   * - 15
+     - The logic build shared one temporary folder between checkouts and failed under
+       ``make -s``.
+     - medium
+     - The patched shim is copied into the checkout's ``build/``, and its use is
+       read from the compiler's dependency file.
+     - ``make -s logic`` from a clean build, and two clones built at once.
+     - Both built.
+   * - 16
+     - No converter run had mismatch on its transistors.
+     - medium
+     - Project row sndr_mismatch, 4 fixed-seed samples at tt, every one at least
+       33 dB.
+     - adc with samples = 4 in ``signoff run signoff/dunmerge.toml``.
+     - See the README.
+   * - S2
+     - comparator_delay clocked the comparators through a 10 µm PMOS, while the
+       converter clocks them through dunmerge_buffers' NAND3 and a 14 µm PMOS.
+     - low
+     - Each comparator trio in the bench is clocked by its own dunmerge_buffers.
+     - comparator_delay at ss_cold.
+     - 1.21 ns with the old clock and 1.22 ns with the converter's own, before the
+       latch changes (schematic).
+
+Offset spread attempts
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each estimate is the worst cycle's 95th percentile of the largest offset
+difference, from 40 fixed-seed samples of comparator_offset, in LSB at the smallest
+effective LSB of the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Offset sigma, low, high, middle in cycle 1
+     - Smallest LSB
+     - Estimate
+   * - 0
+     - First converter
+     - 3.34, 3.10, 5.09 mV (tt)
+     - 27.0 mV (ff_hot, schematic)
+     - 0.47 LSB
+   * - 1
+     - Unit 3 µm, switches and gates scaled
+     - unchanged
+     - 32.57 mV (ff_hot, schematic)
+     - 0.39 LSB
+   * - 2
+     - Middle latch four times its area
+     - 3.39, 3.13, 3.25 mV (tt)
+     - 32.57 mV (ff_hot, schematic), then 28.18 mV once the sampler was widened
+       for ss_cold and the DAC extracted
+     - 0.32 LSB, then 0.37 LSB
+   * - 3
+     - Middle latch eight times, outer latch twice its area
+     - 3.13, 2.97, 2.95 mV (ff_hot)
+     - 28.18 mV (ff_hot, extracted DAC)
+     - 0.336 LSB
