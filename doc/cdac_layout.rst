@@ -28,7 +28,7 @@ the n-side switches), with one met1 track for each of its nets above the row. Th
 bottom plates rise on met3 to the left of the drivers, and vss, vdd, vref, vcm and
 hold run on met2 to their right.
 
-The block is 101 µm by 213 µm, and signoff gives its area as 21,457 µm² from the
+The block is 113 µm by 213 µm, and signoff gives its area as 24,126 µm² from the
 run of ``signoff run signoff/cdac.toml``.
 
 Unit placement
@@ -228,13 +228,13 @@ The top plates differ by 0.041%.
      - n strap
    * - Ma
      - 65.77 fF
-     - 80.21 fF
+     - 81.30 fF
    * - Mb
-     - 68.05 fF
-     - 83.42 fF
+     - 68.04 fF
+     - 84.53 fF
    * - Y
-     - 65.74 fF
-     - 81.45 fF
+     - 65.73 fF
+     - 81.69 fF
    * - X
      - 45.97 fF
      - 56.32 fF
@@ -267,8 +267,8 @@ decoupling block, which it includes from ``blocks/`` because they are not drawn
 cells of this configuration. The extracted netlist carries no wire resistance, so
 the settling figure leaves out the straps' resistance.
 
-The run of ``signoff run signoff/cdac.toml`` ended SIGNOFF PASS. It gave 0.798 ns
-at ss_hot on the extracted layout, which leaves little margin. ``signoff sim
+The run of ``signoff run signoff/cdac.toml`` in CI ended SIGNOFF PASS. It gave
+0.747 ns at ss_hot on the extracted layout. ``signoff sim
 signoff/cdac.toml cdac_step --corner CORNER`` on the extracted layout gave:
 
 .. list-table::
@@ -278,17 +278,17 @@ signoff/cdac.toml cdac_step --corner CORNER`` on the extracted layout gave:
      - settle_ns
      - lsb_mv
    * - tt
-     - 0.671 ns
+     - 0.625 ns
      - 32.6 mV
    * - ss_hot
-     - 0.798 ns
+     - 0.747 ns
      - 33.7 mV
    * - ff_hot
-     - 0.538 ns
+     - 0.497 ns
      - 31.4 mV
 
 On the schematic, which has no wire loads, ``signoff sim signoff/cdac.toml
-cdac_step --corner ss_hot --schematic`` gave 0.40 ns and 38.7 mV. Most of the
+cdac_step --corner ss_hot --schematic`` gave 0.44 ns and 38.7 mV. Most of the
 difference is the wiring of the decode nodes in the 8-unit drivers (see the design
 notes).
 

@@ -153,3 +153,59 @@ ss_cold and ff_hot with ``signoff sim signoff/dunmerge.toml comparator_offset
      -
      - 0.336 LSB
      -
+
+CPU time in CI
+--------------
+
+The table counts every run in one CI run of ``.ci/run`` on a clean clone with 8
+cores, which took 1002 s in all. ngspice's analysis time is on one thread, from
+``python -m dunmerge.bench_times build/signoff``. DRC, LVS and extraction give the
+time of signoff's check, as signoff printed it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Runs
+     - Each
+     - CPU minutes
+   * - adc, four corners, extracted DAC
+     - 4
+     - 710 s to 811 s
+     - 50.0
+   * - adc, four mismatch samples at tt, extracted DAC
+     - 4
+     - 760 s to 823 s
+     - 52.7
+   * - comparator_offset, 40 samples at tt
+     - 40
+     - 3.2 s to 4.4 s
+     - 2.25
+   * - comparator_delay at ss_cold
+     - 1
+     - 34.4 s
+     - 0.57
+   * - comparator_delay under the tail-length fault
+     - 1
+     - 41.2 s
+     - 0.69
+   * - dac_settle at ss_hot, extracted DAC
+     - 1
+     - 24.0 s
+     - 0.40
+   * - sampler_hold, four corners
+     - 4
+     - 1.6 s to 1.7 s
+     - 0.11
+   * - cdac_step at ss_hot, in signoff/cdac.toml
+     - 1
+     - 16.5 s
+     - 0.27
+   * - DRC, LVS and extraction of the DAC, and LVS under the strap fault
+     - 4
+     - 2 s to 5 s
+     - 0.2
+
+The adc runs dominate. The extracted DAC carries about 1,400 capacitors and made
+each adc run 2.5 times as long as on the schematic (about 300 s), so the eight adc
+runs are one wave on 8 cores and set the length of CI.

@@ -283,6 +283,6 @@ whose top plate carries 41 fF more than the schematic's estimate, ff_hot's
 effective LSB fell to 27.9 mV, the input clipped, and SNDR was 27.1 dB. The
 amplitude is now 0.84 V, -0.5 dBFS of that full scale. The other corners then run
 further below their own full scale, and the ideal 64-point floor at tt's LSB falls
-to 36.31 dB, under the 36.5 dB the linearity budget assumed. That test stays in as
+to 36.35 dB, under the 36.5 dB the linearity budget assumed. That test stays in as
 a listed miss.
 

@@ -4,8 +4,9 @@ Design review
 The plan of dunmerge was reviewed for faults before the design work. The table
 below keeps each finding with its failing case, severity, the fix in the design,
 and the test or run that covers it with that run's result. Figures come from the CI
-run of ``signoff run signoff/dunmerge.toml`` on the schematic (transistor-level
-blocks with estimated wire loads) unless the row says otherwise. Case S1 comes from a second review of the plan,
+run of ``signoff run signoff/dunmerge.toml``, with the DAC simulated from its
+capacitance extraction and every other block from its schematic with estimated
+wire loads, unless the row says otherwise. Case S1 comes from a second review of the plan,
 and cases 10 to 16 and S2 from the review of the first converter below.
 
 .. list-table::
@@ -32,8 +33,8 @@ and cases 10 to 16 and S2 from the review of the first converter below.
      - Both tables are given in full and kept as data in ``dunmerge/switching.py``.
      - ``tests/test_switching.py`` walks all 64 codes through both tables and checks
        every comparison's thresholds. The logic bench is later work.
-     - Passed: every code and every threshold. The adc run converts with 35.8 dB
-       to 37.9 dB SNDR over the four corners.
+     - Passed: every code and every threshold. The adc run converts with 34.6 dB
+       to 36.9 dB SNDR over the four corners on the extracted DAC (CI).
    * - 3
      - Sampler opening and pre-shift follow one clock edge, so the pre-shift can
        move before the samplers are off at ff_hot.
@@ -42,8 +43,9 @@ and cases 10 to 16 and S2 from the review of the first converter below.
        and gates the pre-shift drivers.
      - adc prints preshift_gap_ps, held at 0 ps or more at every corner by the
        project's preshift_gap row. buffers_timing prints hold_margin_ps.
-     - 437 ps at ff_hot to 696 ps at ss_cold (adc). hold_margin_ps is 264 ps at
-       typical (buffers_timing, run alone with ``signoff sim``).
+     - 350 ps at ff_hot to 560 ps at ss_hot (adc, extracted DAC, CI).
+       hold_margin_ps is 217 ps at ff_hot (buffers_timing, run alone with
+       ``signoff sim``) and 186 ps or more at the crossings.
    * - 4
      - The middle comparator runs on pair A alone at cycle 1's common modes, which
        a bench at Vcm hides.
@@ -51,20 +53,18 @@ and cases 10 to 16 and S2 from the review of the first converter below.
      - Delay and offset benches place the middle comparator at Vcm ± 0.29 V. Pair A
        is sized to decide alone.
      - comparator_delay and comparator_offset.
-     - Worst delay 1.21 ns at ss_cold (outer comparator, its neighbour with a
-       large input), 0.48 ns for the middle one at cycle 1's common modes. Middle
-       offset sigma 5.09 mV at typical over 40 samples, under the 6 mV limit and
-       over the 3.5 mV design target.
+     - Worst delay 1.06 ns at ss_cold. Middle offset sigma 2.95 mV at typical over
+       40 samples, under the 3.5 mV design target since its latch was enlarged
+       (case 10). Both from CI, schematic.
    * - 5
      - Settling start and the 011 case were not defined.
      - medium
      - Timed from the last rail of cycle 1 to within LSB/4 of the value 50 ps
        before the next edge, in the 011 case and its mirror.
      - dac_settle.
-     - 1.09 ns at ss_hot. The first design gave 3.2 ns because of the comparator
-       reset kick, and the comparators now reset once all three have decided
-       (design notes). The row is to be judged on the extracted array, which is
-       not drawn yet.
+     - 1.32 ns at ss_hot on the extracted DAC with the timed logic delay (CI). The
+       first design gave 3.2 ns because of the comparator reset kick, and the
+       comparators now reset once all three have decided (design notes).
    * - 6
      - The adc record with d_cosim may take 9 to 14 minutes, and CI would exceed
        30 minutes.
@@ -72,8 +72,9 @@ and cases 10 to 16 and S2 from the review of the first converter below.
      - The adc run is budgeted at 6 minutes. The offset bench bisects in 1.7 s a
        sample.
      - CI prints each bench's CPU time.
-     - Each adc run took 290 s to 319 s of analysis time on one thread, and the
-       whole CI took about 6 minutes on 8 cores.
+     - Each adc run on the extracted DAC took 710 s to 823 s of analysis time on
+       one thread, over the 6-minute budget, and the whole CI took 1002 s on 8
+       cores (doc/corners.rst).
    * - 7
      - With 0.35 LSB rms of analog error, SNDR falls below 33 dB at the worst
        64-point floor.
@@ -82,16 +83,19 @@ and cases 10 to 16 and S2 from the review of the first converter below.
        adc deck.
      - ``tests/test_spectrum.py`` runs an ideal 6-bit quantiser at the deck's
        amplitude and phase over ±0.5 LSB of offset.
-     - Ideal floor 36.5 to 37.1 dB at the deck's amplitude, 0.82 V or 27.8 LSB of
-       the typical effective LSB. The adc run gives 35.8 dB at ss_cold, the worst
-       corner.
+     - Ideal floor 36.35 dB at its worst offset at the deck's amplitude, 0.84 V or
+       27.9 LSB of the typical effective LSB on the extracted DAC, under the 36.5 dB
+       assumed (a listed miss in signoff/pending). The adc run gives 34.58 dB at
+       ss_hot, the worst corner (CI).
    * - 8
      - Top plates below ground turn on the off sampler NMOS and the held charge
        drifts.
      - medium
      - Sampler NMOS of length 0.25 µm, low-Vt PMOS of length 0.45 µm.
      - sampler_hold at every corner, held to 4.6 mV by the project's hold_drift row.
-     - Worst 0.96 mV at ff_hot.
+     - Worst 1.59 mV at ss_cold (CI). At the crossing of fast transistors, 85 C and
+       1.7 V, the high plate above the supply leaks through the PMOS instead
+       (doc/corners.rst, signoff/pending).
    * - 9
      - A literal 0.375 V pre-shift would need a 32-unit array that cannot be driven
        one-to-one.
@@ -155,7 +159,8 @@ and say whether they come from the schematic or from the extracted DAC. Runs wit
      - ``make timing`` (Yosys, the resizer and OpenSTA at ss_100C_1v60, 15 fF lines,
        no wires), then dac_settle at ss_hot on the extracted DAC.
      - 1.58 ns before and 0.745 ns after the change, still over the 0.5 ns budget,
-       so the benches carry 0.75 ns. The settling row holds with it (README).
+       so the benches carry 0.75 ns. The settling row holds with it, 1.32 ns at
+       ss_hot on the extracted DAC (CI).
        The held decision reaches the line 1.72 ns after its rail, later than the
        self-timed reset drops the live rail, which the co-simulation cannot show.
        Both stand in signoff/pending for the stock flow.
@@ -172,7 +177,9 @@ and say whether they come from the schematic or from the extracted DAC. Runs wit
      - The crossings run from a configuration written under ``build/`` by ``make
        crossings``, outside CI.
      - doc/corners.rst holds the crossing table and the CPU time of each CI run.
-     - See doc/corners.rst.
+     - CI took 1002 s on 8 cores. At the crossings, the sampler misses its hold row
+       at fast transistors, 85 C and 1.7 V (29.5 mV), which stands in
+       signoff/pending.
    * - 14
      - A layout fault that patches only the script leaves the built GDS unchanged.
      - medium
@@ -193,7 +200,7 @@ and say whether they come from the schematic or from the extracted DAC. Runs wit
      - Project row sndr_mismatch, 4 fixed-seed samples at tt, every one at least
        33 dB.
      - adc with samples = 4 in ``signoff run signoff/dunmerge.toml``.
-     - See the README.
+     - 36.15 dB lowest and 36.49 dB median of the four samples (CI, extracted DAC).
    * - S2
      - comparator_delay clocked the comparators through a 10 µm PMOS, while the
        converter clocks them through dunmerge_buffers' NAND3 and a 14 µm PMOS.

@@ -58,7 +58,7 @@ def main():
     vdd = kit.CORNERS[arguments.corner]["vdd"]
     figures = record.figures(folder, vdd)
     codes = record.codes(folder, vdd)
-    title = (f"dunmerge schematic, {arguments.corner}: SNDR {figures['sndr_db']:.1f} dB, "
+    title = (f"dunmerge, extracted DAC, {arguments.corner}: SNDR {figures['sndr_db']:.1f} dB, "
              f"{figures['power_mw']:.2f} mW")
     os.makedirs(os.path.dirname(arguments.png), exist_ok=True)
     plot_spectrum(codes.astype(float), arguments.png, title)

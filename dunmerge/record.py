@@ -12,8 +12,8 @@ WARM_UP_FRAMES = 2
 SIGNAL_BIN = 17
 
 # Sampling instant in a frame and effective LSB at typical, for the ideal-quantiser test
-# Both come from the adc run at typical on the schematic: its sample_time_ns and lsb_mv.
-SAMPLE_TIME_S = 8.53e-9
+# Both come from the CI adc run at typical on the extracted DAC: its sample_time_ns and lsb_mv.
+SAMPLE_TIME_S = 8.82e-9
 LSB_V = 30.1e-3
 
 # Differential input amplitude of the adc deck, -0.5 dBFS of the smallest full scale

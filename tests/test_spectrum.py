@@ -111,8 +111,8 @@ def ideal_quantiser_sndr(offset_lsb):
 
 
 # Listed miss: at tt's effective LSB on the extracted DAC (30.1 mV) the deck's amplitude is
-# 27.9 LSB, and the floor dips to 36.31 dB, under the 36.5 dB that the linearity budget assumed.
-@pytest.mark.xfail(reason="ideal floor 36.31 dB at tt's LSB, under the budget's 36.5 dB; "
+# 27.9 LSB, and the floor dips to 36.35 dB, under the 36.5 dB that the linearity budget assumed.
+@pytest.mark.xfail(reason="ideal floor 36.35 dB at tt's LSB, under the budget's 36.5 dB; "
                           "listed in signoff/pending", strict=False)
 def test_ideal_quantiser_at_deck_amplitude_and_phase():
     figures = []

@@ -22,29 +22,37 @@ DACs move with multi-merged switching, so no capacitor is switched on trial.
 
 ## Results
 
-These figures come from the CI run of `signoff run signoff/dunmerge.toml`, on the
-schematic: transistor-level blocks with estimated wire loads, the DAC not yet
-drawn. The same figures come from `signoff sim signoff/dunmerge.toml BENCH --corner
-CORNER` for the bench named in the last column.
+These figures come from one run of `.ci/run` on a clean clone, which runs
+`signoff run signoff/dunmerge.toml` and `signoff run signoff/cdac.toml`. The
+converter rows simulate the drawn DAC from its capacitance extraction (no wire
+resistance) and every other block from its schematic with estimated wire loads.
+The comparator and sampler rows are on the schematic. The same figures come from
+`signoff sim signoff/dunmerge.toml BENCH --corner CORNER` for the bench named in the
+last column.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
-|---|---|---|---|---|---|---|
-| sndr_tt, sndr | at least 33 dB | 37.2 dB | 35.8 dB | 36.8 dB | 37.9 dB | adc |
-| power | at most 1.2 mW | 0.44 mW | | | | adc |
-| preshift_gap (project) | at least 0 ps | 520 ps | 696 ps | 670 ps | 437 ps | adc |
-| comparator_delay | at most 1.5 ns | | 1.21 ns | | | comparator_delay |
-| comparator_offset | sigma at most 6 mV | 3.34 mV | | | | comparator_offset, 40 samples |
-| comparator_mid_offset | sigma at most 6 mV | 5.09 mV | | | | comparator_offset, 40 samples |
-| settling | at most 1.5 ns | | | 1.09 ns | | dac_settle |
-| hold_drift (project) | at most 4.6 mV | 0.06 mV | 0.01 mV | 0.69 mV | 0.96 mV | sampler_hold |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Bench |
+|---|---|---|---|---|---|---|---|
+| sndr_tt, sndr | at least 33 dB | 36.65 dB | 35.19 dB | 34.58 dB | 36.87 dB | extracted DAC | adc |
+| sndr_mismatch (project) | at least 33 dB, every sample | 36.15 dB lowest, 36.49 dB median of 4 | | | | extracted DAC | adc, 4 samples |
+| power | at most 1.2 mW | 0.93 mW | | | | extracted DAC | adc |
+| preshift_gap (project) | at least 0 ps | 420 ps | 550 ps | 560 ps | 350 ps | extracted DAC | adc |
+| settling | at most 1.5 ns | | | 1.32 ns | | extracted DAC | dac_settle |
+| comparator_delay | at most 1.5 ns | | 1.06 ns | | | schematic | comparator_delay |
+| comparator_offset | sigma at most 6 mV | 3.10 mV | | | | schematic | comparator_offset, 40 samples |
+| comparator_mid_offset | sigma at most 6 mV | 2.95 mV | | | | schematic | comparator_offset, 40 samples |
+| hold_drift (project) | at most 4.6 mV | 0.29 mV | 1.59 mV | 0.99 mV | 0.80 mV | schematic | sampler_hold |
+| step_settling (project, DAC alone) | at most 0.8 ns | | | 0.747 ns | | extracted DAC | cdac_step in signoff/cdac.toml |
 
-The effective LSB, from a sine fit of the adc record, is 29.6 mV at tt, 31.6 mV at
-ss_cold, 31.1 mV at ss_hot and 27.0 mV at ff_hot. The adc deck drives 0.82 V peak
-differential at 17/64 of the sample rate, -0.5 dBFS of the smallest of these full
-scales. Each adc run took 290 s to 319 s of analysis time on one thread. The rows of
-the Python model, the logic bench and the logic flow are not built yet, so the
-sign-off ends SIGNOFF OPEN. `signoff/pending` lists each open row and part with its
-reason.
+The DAC passes DRC, LVS and extraction in `signoff/cdac.toml`, which ends SIGNOFF
+PASS and catches its planted layout fault. The effective LSB, from a sine fit of the
+adc record, is 30.1 mV at tt, 31.8 mV at ss_cold, 31.2 mV at ss_hot and 28.2 mV at
+ff_hot. The adc deck drives 0.84 V peak differential at 17/64 of the sample rate,
+-0.5 dBFS of ff_hot's full scale, the smallest. Each adc run took 710 s to 823 s of
+analysis time on one thread, and the whole CI run took 1002 s on 8 cores. The rows
+of the Python model, the logic bench and the logic flow are not built yet, so the
+converter's sign-off ends SIGNOFF OPEN. `signoff/pending` lists each open row and
+part with its reason, and doc/corners.rst gives the crossings and the CPU time of
+every run.
 
 ![Spectrum of the adc record at typical](doc/adc_spectrum_tt.png)
 
@@ -69,6 +77,8 @@ The project needs these tools on the machine:
   line is SIGNOFF PASS.
 - ngspice 45 with XSPICE, d_cosim and its vlnggen script, and Verilator.
 - Icarus Verilog, for the logic tests.
+- Magic, Netgen and KLayout, which `signoff` runs for DRC, LVS and extraction.
+- Yosys and OpenROAD with OpenSTA, for `make timing`.
 - The SKY130 PDK (sky130A) under `$PDK_ROOT`.
 - Python 3.11 with venv, make and a C++ compiler.
 
@@ -80,11 +90,21 @@ spectrum in `build/adc_spectrum.png`:
 
     make adc
 
+Draw the DAC into `build/gds/dunmerge_cdac.gds`, time the logic's rail-to-line
+path at the slow Liberty corner, or run each block's short bench at the crossings of
+the supply, temperature and process ranges (outside CI, written to
+doc/corners.rst):
+
+    make gds
+    make timing
+    make crossings
+
 Run the tests and the whole sign-off:
 
     make test
 
-`make test` runs the pytest suite and `signoff run signoff/dunmerge.toml`. CI runs
+`make test` draws the DAC, runs the pytest suite, `signoff run signoff/dunmerge.toml`
+and `signoff run signoff/cdac.toml`. CI runs
 `.ci/run`, which installs what the project needs, builds everything from source, runs
 `make test`, and prints `signoff/pending` and each bench's CPU time.
 
@@ -92,11 +112,12 @@ Run the tests and the whole sign-off:
 
 | Folder | Contents |
 |---|---|
-| blocks/ | one SPICE subcircuit a block, and the converter netlist dunmerge.spice |
-| rtl/ | sequencer, cycle registers and encoder in SystemVerilog, and the d_cosim wrapper |
+| blocks/ | one SPICE subcircuit a block, the DAC's generator, and the converter netlist dunmerge.spice |
+| layout/ | the gdstk script that draws the DAC |
+| rtl/ | sequencer, cycle registers and encoder in SystemVerilog, the d_cosim wrapper and the timing script |
 | benches/ | ngspice testbenches and the adc post script |
 | sizing/ | gm/ID, delay and switch sweeps of the PDK, and their tables |
 | dunmerge/ | Python: spectrum and power, switching tables, record figures |
 | signoff/ | sign-off configuration, the specification's limits, pending rows |
 | tests/ | pytest suite, test cases, logic testbench, planted faults |
-| doc/ | design review, design notes, plots |
+| doc/ | design review, design notes, corners and crossings, DAC layout, plots |
