@@ -15,7 +15,8 @@ def run_testbench(name, tmp_path, arguments=()):
     sources = [os.path.join(ROOT, "tests", "logic", f"{name}.sv"),
                os.path.join(ROOT, "rtl", "dunmerge_logic.sv")]
     print(f"compiling {name} in Icarus")
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources], check=True,
+    subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "tests", "logic"),
+                    "-o", str(binary), *sources], check=True,
                    capture_output=True, text=True)
     result = subprocess.run(["vvp", "-n", str(binary), *arguments], check=True,
                             capture_output=True, text=True)

@@ -1,19 +1,8 @@
 // All-code walk of the driver lines
 `timescale 1ns / 1ps
 module code_walk_tb;
-    logic        clk = 1'b1;
-    logic        rst_n = 1'b1;
-    logic [2:0]  dp = '0;
-    logic [2:0]  dn = '0;
-    logic        trk, dvalid;
-    logic [7:0]  up1, dn1, up2, dn2;
-    logic [5:0]  dout;
-    int          failures = 0;
-    int          frames = 0;
-
-    dunmerge_logic dut (.*);
-
-    always #2.5 clk = ~clk;
+`include "logic_harness.svh"
+    int         frames = 0;
 
     task automatic check_lines(input int code, input int step, input logic [31:0] expected);
         if ({up1, dn1, up2, dn2} !== expected) begin
