@@ -162,6 +162,11 @@ because its on-resistance sets the tracking error near 0.85 V at ss_cold. The un
 was raised from 2 µm to 3 µm instead (19.8 fF), and every switch and gate of the
 drivers was scaled with it, so the parasitic share fell from about 35% to 16%.
 
+After the sampler was widened (below) and the DAC drawn, the same bench on the
+extracted DAC at ff_hot gives 703 fF for the DAC, 101 fF for the sampler, 13 fF and
+25 fF for the comparator gates while tracking (842 fF in all), and 760 fF while
+converting, when the sampler's share falls to 19 fF.
+
 Decision latch in the rail-to-line path
 ---------------------------------------
 
