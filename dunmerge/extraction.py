@@ -86,13 +86,10 @@ def mismatch_pct(plates):
     return 100 * abs(p - n) / ((p + n) / 2)
 
 
-def straps(path=NETLIST):
-    """Return the wiring capacitance of every group's bottom plate in fF, by (group, side)."""
-    return straps_from(path, [group for group, _, _ in generator().GROUPS])
-
-
-def straps_from(path, groups):
-    """Return the bottom-plate wiring of the named groups in fF."""
+def straps_from(path=NETLIST, groups=None):
+    """Return the bottom-plate wiring in fF by (group, side), of every group by default."""
+    if groups is None:
+        groups = [group for group, _, _ in generator().GROUPS]
     capacitors, _ = read(path)
     totals = wiring(capacitors)
     result = {}
@@ -117,8 +114,7 @@ def main(argv=None):
               f"{plate['mim_ff']:.2f} fF MIM, {plate['wiring_ff']:.2f} fF wiring)")
     difference = mismatch_pct(plates)
     print(f"top_mismatch_pct = {difference:.3f}")
-    groups = args.groups or [group for group, _, _ in generator().GROUPS]
-    for (group, side), farads in straps_from(args.netlist, groups).items():
+    for (group, side), farads in straps_from(args.netlist, args.groups).items():
         print(f"strap_{side}_{group}_ff = {farads:.2f}")
     if difference > MATCH_PCT:
         print(f"top plates differ by more than {MATCH_PCT}%")
