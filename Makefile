@@ -1,5 +1,5 @@
 # dunmerge build and checks
-BUILD := build
+BUILD ?= build
 VENV := $(BUILD)/venv
 PYTHON := $(abspath $(VENV))/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -7,7 +7,7 @@ CORNER ?= tt
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts)
 SHIM_DIR := $(abspath $(BUILD))/ngspice-src
 
-.PHONY: all venv logic timing flow gds test adc crossings sizing clean
+.PHONY: all venv logic timing flow gds test adc crossings model sizing clean
 
 all: venv logic
 
@@ -61,12 +61,16 @@ gds: venv
 	$(PYTHON) layout/dunmerge_cdac.py
 
 # Run the converter at typical
-adc: venv logic
+adc: venv logic gds
 	$(PYTHON) -m dunmerge.adc_run --corner $(CORNER)
 
 # Run the block benches at the crossings of the ranges
-crossings: venv logic
+crossings: venv logic gds
 	$(PYTHON) -m dunmerge.crossings
+
+# Run the Python model at one corner, without mismatch samples of the benches
+model: venv gds
+	signoff sim signoff/dunmerge.toml model --corner $(CORNER) --samples 0
 
 # Run the tests and the sign-off
 test: venv logic gds

@@ -509,3 +509,16 @@ majority gate and a parity gate, and that path meets. The live rail-to-line path
 came to 0.812 ns against a 0.81 ns chain, and varies by about 20 ps from run to run,
 so the co-simulated chain is now 0.83 ns (``benches/logic_delay.inc``), which the
 settling row holds with at ss_hot.
+
+README commands failed on a fresh clone
+---------------------------------------
+
+Tried on a fresh clone, ``make adc`` stopped with "there is no file
+build/gds/dunmerge_cdac.gds" on every converter row, because the target built the
+logic but not the layout that signoff extracts the DAC from. ``make crossings`` had
+the same gap, and the model's command was a bare ``signoff sim`` with no build at
+all. CI hid it, since its build step draws the layout before any test. The adc and
+crossings targets now depend on the layout, the model has a ``make model`` target,
+and ``tests/test_make_targets.py`` dry-runs every make command of the README in an
+empty build folder and checks that each builds the Python packages, the logic and the
+layout that it needs.

@@ -103,11 +103,11 @@ doc/corners.rst):
     make flow
     make crossings
 
-Run the Python model at one corner. It simulates its blocks there (unit
-capacitors, comparator offsets and noise, the sampler, a DAC step and the
-pre-shift's charge) and then 100 Monte Carlo converters:
+Run the Python model at one corner (CORNER=tt unless you give another). It simulates
+its blocks there (unit capacitors, comparator offsets and noise, the sampler, a DAC step
+and the pre-shift's charge) and then 100 Monte Carlo converters:
 
-    signoff sim signoff/dunmerge.toml model --corner tt --samples 0
+    make model
 
 Run the tests and the whole sign-off:
 
