@@ -6,10 +6,18 @@
 .include $ROOT/blocks/dunmerge_decap.spice
 
 * logic output stage between source and DAC pin
+* It copies the kit's a21o_2 cell on its B1 input with A1 and A2 low, and so keeps the
+* source's polarity. The line's edge comes from the cell's own output stage.
 .subckt line_driver source_in out vdd vss
 rsource source_in in 50
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xb1_n inner in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+xa1_n inner vss a_stack vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+xa2_n a_stack vss vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+xb1_p inner in b_stack vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xa1_p b_stack vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xa2_p b_stack vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xn out inner vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 as=0.377 ad=0.1885 ps=3.76 pd=1.88
+xp out inner vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=5.16 pd=2.58
 cwire out vss 5f
 .ends line_driver
 
@@ -35,28 +43,30 @@ rinput input_in input 50
 vother other_in 0 {vcm}
 rother other_in other 50
 
-* sampler gates, open at 0.3 ns and again at 10.3 ns
-vtrk trk_in 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0 8.5n 0 8.6n {vdd} 10.3n {vdd} 10.4n 0)
+* sampler gates, open at 0.3 ns and again at 11.3 ns
+vtrk trk_in 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0 9.5n 0 9.6n {vdd} 11.3n {vdd} 11.4n 0)
 rtrk trk_in trk 50
-vtrkb trkb_in 0 pwl(0 0 0.3n 0 0.4n {vdd} 8.5n {vdd} 8.6n 0 10.3n 0 10.4n {vdd})
+vtrkb trkb_in 0 pwl(0 0 0.3n 0 0.4n {vdd} 9.5n {vdd} 9.6n 0 11.3n 0 11.4n {vdd})
 rtrkb trkb_in trkb 50
 xsample_p input topp trk trkb vdd 0 sampler_switch
 xsample_n input topn trk trkb vdd 0 sampler_switch
 
-* driver inputs, sources inverted by the line drivers
+* driver inputs, the lines as the logic drives them
 * First pass (DAC2 of the 011 case): pre-shift down at 0.5 ns, Ma down to up
 * with X up at 3 ns, Q1 up at 7 ns. Second pass (its mirror in DAC1):
-* reset at 8.5 ns, pre-shift up at 10.5 ns, Ma up to down with X down at 13 ns.
-* Last, up4 rises at 16.5 ns while dn4 is still high, which must leave X where it is.
-vhold hold_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 8.5n 0 8.6n {vdd} 10.5n {vdd} 10.6n 0)
-vup7 up7_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0 8.5n 0 8.6n 0 13n 0 13.1n {vdd})
-vdn7 dn7_src 0 pwl(0 0 3n 0 3.1n {vdd} 8.5n {vdd} 8.6n {vdd} 13n {vdd} 13.1n 0)
-vup6 up6_src 0 pwl(0 {vdd} 8.5n {vdd} 8.6n 0)
-vdn6 dn6_src 0 pwl(0 0 8.5n 0 8.6n {vdd})
-vup4 up4_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0 8.5n 0 8.6n {vdd} 16.5n {vdd} 16.6n 0)
-vdn4 dn4_src 0 pwl(0 {vdd} 13n {vdd} 13.1n 0)
-vup2 up2_src 0 pwl(0 {vdd} 7n {vdd} 7.1n 0 8.5n 0 8.6n {vdd})
-vlow low_src 0 {vdd}
+* reset at 9.5 ns, pre-shift up at 11.5 ns, Ma up to down with X down at 14 ns.
+* Last, up4 rises at 17.5 ns while dn4 is still high, which must leave X where it is.
+* The LSB is read 2.2 ns after Q1's line, because the 1-unit driver takes about
+* 1.3 ns at ss_hot to bring its plates within a percent.
+vhold hold_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 9.5n {vdd} 9.6n 0 11.5n 0 11.6n {vdd})
+vup7 up7_src 0 pwl(0 0 3n 0 3.1n {vdd} 9.5n {vdd} 9.6n {vdd} 14n {vdd} 14.1n 0)
+vdn7 dn7_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0 9.5n 0 9.6n 0 14n 0 14.1n {vdd})
+vup6 up6_src 0 pwl(0 0 9.5n 0 9.6n {vdd})
+vdn6 dn6_src 0 pwl(0 {vdd} 9.5n {vdd} 9.6n 0)
+vup4 up4_src 0 pwl(0 0 3n 0 3.1n {vdd} 9.5n {vdd} 9.6n 0 17.5n 0 17.6n {vdd})
+vdn4 dn4_src 0 pwl(0 0 14n 0 14.1n {vdd})
+vup2 up2_src 0 pwl(0 0 7n 0 7.1n {vdd} 9.5n {vdd} 9.6n 0)
+vlow low_src 0 0
 
 * line drivers, one shared by the lines held low
 xhold hold_src hold vdd 0 line_driver
@@ -84,7 +94,7 @@ cload_middle_n middle_n 0 10f
 .control
 set num_threads=1
 save topp topn up7 dn7 up2 vref vdd i(vref_source) i(vdac_supply)
-tran 5p 17.5n
+tran 5p 18.5n
 
 meas tran supply find v(vdd) at=0.2n
 let half = supply/2
@@ -92,13 +102,15 @@ let diff = v(topp) - v(topn)
 
 * LSB from the Q1 step
 meas tran q1_before find diff at=6.95n
-meas tran q1_after find diff at=8.4n
+meas tran q1_after find diff at=9.4n
 let lsb = q1_after - q1_before
 let lsb_mv = lsb*1e3
 let quarter = lsb/4
 echo "lsb_mv = $&lsb_mv"
 
 * DAC2 of the 011 case, timed from up7 rising
+* The line that falls with it crosses about 40 ps later at ss_hot, because the cell's
+* output stage is slower to fall, so the figure also holds from the later line.
 let start = -1
 meas tran start when v(up7)=$&half rise=1 from=2.5n to=4n
 let final_at = start + 3n
@@ -138,7 +150,7 @@ echo "preshift_droop_mv = $&preshift_droop_mv"
 
 * mirror in DAC1, timed from dn7 rising
 let mirror_start = -1
-meas tran mirror_start when v(dn7)=$&half rise=1 from=12.5n to=14n
+meas tran mirror_start when v(dn7)=$&half rise=1 from=13.5n to=15n
 let mirror_final_at = mirror_start + 3n
 meas tran mirror_final find diff at=$&mirror_final_at
 let mirror_error = abs(diff - mirror_final)
@@ -148,7 +160,7 @@ if mirror_start > 0 & mirror_out > mirror_start
   let settle_dac1_ns = (mirror_out - mirror_start)*1e9
   echo "settle_dac1_ns = $&settle_dac1_ns"
 end
-meas tran mirror_before find diff at=12.95n
+meas tran mirror_before find diff at=13.95n
 let mirror_lsb = (mirror_final - mirror_before)/lsb
 echo "step_dac1_lsb = $&mirror_lsb"
 
@@ -162,13 +174,13 @@ if start > 0 & last_out > start & mirror_start > 0 & mirror_out > mirror_start
 end
 
 * both lines high opens the X switches, so the plates hold
-meas tran held_before find diff at=16.45n
-meas tran held_after find diff at=17.45n
+meas tran held_before find diff at=17.45n
+meas tran held_after find diff at=18.45n
 let both_high_mv = (held_after - held_before)*1e3
 echo "both_high_mv = $&both_high_mv"
 
 * driver charge over the first pass, as power for two DACs at 40 MS/s
-meas tran charge_dac integ i(vdac_supply) from=0.3n to=8.45n
+meas tran charge_dac integ i(vdac_supply) from=0.3n to=9.45n
 let driver_power_uw = -charge_dac*supply*40e6*2*1e6
 echo "driver_power_uw = $&driver_power_uw"
 rusage time

@@ -48,6 +48,8 @@ SD_UM = 0.29
 GRID_UM = 0.005
 RON = {"ref": 5094, "ss": 1099, "cm": 7046}
 CGG = {"nfet": 1.1, "pfet": 1.3}
+# Gate that a logic line may see, so that its cell meets the logic's delay budget
+LINE_LIMIT_FF = 15.0
 
 
 def delay_ps(wn, load):
@@ -63,6 +65,32 @@ def delay_ps(wn, load):
         if load <= l1:
             return width, t0 + (t1 - t0) * (load - l0) / (l1 - l0)
     return width, points[-1][1]
+
+
+def table_widths():
+    path = os.path.join(ROOT, "sizing/tables/delay_ss_hot.csv")
+    with open(path) as handle:
+        rows = csv.DictReader(line for line in handle if not line.startswith("#"))
+        return sorted({float(r["wn_um"]) for r in rows})
+
+
+def inverter_ff(wn):
+    return wn * CGG["nfet"] + 2 * wn * CGG["pfet"]
+
+
+def input_stage(load, bar_load):
+    """Size the two inverters between a line and its decode gates.
+
+    The second inverter drives load fF and the first drives it and bar_load fF of gates
+    that take the inverted line. The first takes the widest table row that keeps the
+    line at or under the limit, and the second the row with the least delay through both.
+    """
+    widths = table_widths()
+    first = max(w for w in widths if inverter_ff(w) <= LINE_LIMIT_FF)
+    delays = {w: delay_ps(first, inverter_ff(w) + bar_load + 1)[1] + delay_ps(w, load + 1)[1]
+              for w in widths}
+    second = min(delays, key=delays.get)
+    return first, second
 
 
 def fingers(w):
@@ -91,6 +119,28 @@ def gate_reason(kind, equivalent, load):
         return (f"* {tp:.0f} ps into {load:.0f} fF at ss_hot (delay table, {width:g} um row)")
     return (f"* {kind} acts as a {equivalent:.2g} um inverter, {tp:.0f} ps into "
             f"{load:.0f} fF at ss_hot (delay table, {width:g} um row)")
+
+
+def line_stages(load, bar_load=0.0):
+    """Return the input stages of the up and dn lines, ahead of a decode of load fF."""
+    first, second = input_stage(load, bar_load)
+    first_load = inverter_ff(second) + bar_load + 1
+    _, first_tp = delay_ps(first, first_load)
+    _, second_tp = delay_ps(second, load + 1)
+    out = []
+    for line in ("up", "dn"):
+        out.append(f"* input stage of {line}, so the line sees {inverter_ff(first):.1f} fF of gate")
+        out.append(f"* {first_tp:.0f} ps into {first_load:.0f} fF at ss_hot "
+                   f"(delay table, {first:g} um row)")
+        out.append(mos(f"{line}_bar_n", f"{line}_bar", line, "vss", "vss", "nfet", first))
+        out.append(mos(f"{line}_bar_p", f"{line}_bar", line, "vdd", "vdd", "pfet", 2 * first))
+        out.append(f"* {second_tp:.0f} ps into the {load + 1:.0f} fF decode at ss_hot "
+                   f"(delay table, {second:g} um row)")
+        out.append(mos(f"{line}_in_n", f"{line}_in", f"{line}_bar", "vss", "vss", "nfet", second))
+        out.append(mos(f"{line}_in_p", f"{line}_in", f"{line}_bar", "vdd", "vdd", "pfet",
+                       2 * second))
+        out.append("")
+    return out
 
 
 def switches(s, series, side, ref_gate, ss_gate):
@@ -127,29 +177,34 @@ def loads(units):
 def driver(units):
     s, series, ref_load, ss_load, cm_load = loads(units)
     out = [f".subckt dunmerge_cdac_driver{units} up dn hold bot_p bot_n vref vcm vdd vss", ""]
+    decode = (s["nand_n"] + s["n3_n"] + s["nor_n"] + s["oai_n"]) * CGG["nfet"] \
+        + (s["nand_p"] + s["n3_p"] + s["nor_p"] + s["oai_p"]) * CGG["pfet"]
+    out += line_stages(decode, s["n3_n"] * CGG["nfet"] + s["n3_p"] * CGG["pfet"])
 
-    out.append("* gate up and dn with hold")
-    out.append(gate_reason("Stack of two", s["nand_n"] / 2,
-                           s["n3_n"] + s["n3_p"] + s["nor_n"] + s["nor_p"] + 1))
-    for sig, inv in (("up", "upb"), ("dn", "dnb")):
+    out.append("* gate up and dn with hold for the vss gates")
+    out.append(gate_reason("Stack of two", s["nand_n"] / 2, s["nor_n"] + s["nor_p"] + 1))
+    for sig, inv in (("up_in", "upb"), ("dn_in", "dnb")):
         out.append(mos(f"{inv}_n1", inv, sig, f"{inv}_s", "vss", "nfet", s["nand_n"]))
         out.append(mos(f"{inv}_n2", f"{inv}_s", "hold", "vss", "vss", "nfet", s["nand_n"]))
         out.append(mos(f"{inv}_p1", inv, sig, "vdd", "vdd", "pfet", s["nand_p"]))
         out.append(mos(f"{inv}_p2", inv, "hold", "vdd", "vdd", "pfet", s["nand_p"]))
     out.append("")
 
-    for side, here, there, thereb in (("p", "up", "dn", "dnb"), ("n", "dn", "up", "upb")):
-        out.append(f"* {side}-side vref gate, low for {here} and not {there}")
+    for side, line, other, thereb in (("p", "up", "dn", "dnb"), ("n", "dn", "up", "upb")):
+        here, other_bar = f"{line}_in", f"{other}_bar"
+        out.append(f"* {side}-side vref gate, low for {line} and not {other}")
+        out.append("* The other line comes straight from its first inverter, since hold is in")
+        out.append("* the stack already. Its hold gate would cost two stages more.")
         out.append(gate_reason("Stack of three", s["n3_n"] / 3, ref_load))
         g = f"{side}_refb"
         out.append(mos(f"{g}_n1", g, here, f"{g}_s1", "vss", "nfet", s["n3_n"]))
         out.append(mos(f"{g}_n2", f"{g}_s1", "hold", f"{g}_s2", "vss", "nfet", s["n3_n"]))
-        out.append(mos(f"{g}_n3", f"{g}_s2", thereb, "vss", "vss", "nfet", s["n3_n"]))
+        out.append(mos(f"{g}_n3", f"{g}_s2", other_bar, "vss", "vss", "nfet", s["n3_n"]))
         out.append(mos(f"{g}_p1", g, here, "vdd", "vdd", "pfet", s["n3_p"]))
         out.append(mos(f"{g}_p2", g, "hold", "vdd", "vdd", "pfet", s["n3_p"]))
-        out.append(mos(f"{g}_p3", g, thereb, "vdd", "vdd", "pfet", s["n3_p"]))
+        out.append(mos(f"{g}_p3", g, other_bar, "vdd", "vdd", "pfet", s["n3_p"]))
         out.append("")
-        out.append(f"* {side}-side vss gate, high for {there} and not {here}")
+        out.append(f"* {side}-side vss gate, high for {other} and not {line}")
         out.append(gate_reason("PMOS stack", s["nor_p"] / 4, ss_load))
         g = f"{side}_ss"
         out.append(mos(f"{g}_n1", g, thereb, "vss", "vss", "nfet", s["nor_n"]))
@@ -159,14 +214,14 @@ def driver(units):
         out.append("")
 
     out.append("* vcm gates, off while either line is high")
-    out.append("* One stage from up and dn, so the vcm switch opens as the vref switch closes.")
+    out.append("* One stage after the input stages, so vcm opens as the vref switch closes.")
     out.append(gate_reason("Pull-down stack", s["oai_n"] / 2, cm_load))
     out.append(mos("cm_n1", "cm", "hold", "cm_s", "vss", "nfet", s["oai_n"]))
-    out.append(mos("cm_n2", "cm_s", "up", "vss", "vss", "nfet", s["oai_n"]))
-    out.append(mos("cm_n3", "cm_s", "dn", "vss", "vss", "nfet", s["oai_n"]))
+    out.append(mos("cm_n2", "cm_s", "up_in", "vss", "vss", "nfet", s["oai_n"]))
+    out.append(mos("cm_n3", "cm_s", "dn_in", "vss", "vss", "nfet", s["oai_n"]))
     out.append(mos("cm_p1", "cm", "hold", "vdd", "vdd", "pfet", s["oai_p"]))
-    out.append(mos("cm_p2", "cm_m", "up", "vdd", "vdd", "pfet", s["oai_p"]))
-    out.append(mos("cm_p3", "cm", "dn", "cm_m", "vdd", "pfet", s["oai_p"]))
+    out.append(mos("cm_p2", "cm_m", "up_in", "vdd", "vdd", "pfet", s["oai_p"]))
+    out.append(mos("cm_p3", "cm", "dn_in", "cm_m", "vdd", "pfet", s["oai_p"]))
     out.append(mos("cmb_n", "cmb", "cm", "vss", "vss", "nfet", s["inv_n"]))
     out.append(mos("cmb_p", "cmb", "cm", "vdd", "vdd", "pfet", s["inv_p"]))
     out.append("")
@@ -185,12 +240,14 @@ def plain_driver(units):
     buffer_p = max(0.42, round(s["nor_p"] / 2, 2))
     nor_n = max(0.42, round(s["oai_n"] / 2, 2))
     out = [f".subckt dunmerge_cdac_plain{units} up dn bot_p bot_n vref vcm vdd vss", ""]
+    decode = (invert_n + nor_n) * CGG["nfet"] + (s["n3_p"] + s["oai_p"]) * CGG["pfet"]
+    out += line_stages(decode)
 
     for line, bar, buffered in (("up", "upb", "upd"), ("dn", "dnb", "dnd")):
         out.append(f"* invert {line} for the vref switch of its side")
         out.append(gate_reason("Inverter", invert_n, ref_load + s["nor_n"] + s["nor_p"]))
-        out.append(mos(f"{bar}_n", bar, line, "vss", "vss", "nfet", invert_n))
-        out.append(mos(f"{bar}_p", bar, line, "vdd", "vdd", "pfet", s["n3_p"]))
+        out.append(mos(f"{bar}_n", bar, f"{line}_in", "vss", "vss", "nfet", invert_n))
+        out.append(mos(f"{bar}_p", bar, f"{line}_in", "vdd", "vdd", "pfet", s["n3_p"]))
         out.append(f"* buffer {line} for the vss switch of the other side")
         out.append(gate_reason("Inverter", buffer_p / 2, ss_load))
         out.append(mos(f"{buffered}_n", buffered, bar, "vss", "vss", "nfet", s["nor_n"]))
@@ -198,13 +255,13 @@ def plain_driver(units):
         out.append("")
 
     out.append("* vcm gates, off while either line is high")
-    out.append("* One stage from up and dn, so the vcm switch opens as the vref switch closes.")
+    out.append("* One stage after the input stages, so vcm opens as the vref switch closes.")
     out.append("* The vss switches close one stage later.")
     out.append(gate_reason("NOR", nor_n, cm_load))
-    out.append(mos("cm_n1", "cm", "up", "vss", "vss", "nfet", nor_n))
-    out.append(mos("cm_n2", "cm", "dn", "vss", "vss", "nfet", nor_n))
-    out.append(mos("cm_p1", "cm_m", "up", "vdd", "vdd", "pfet", s["oai_p"]))
-    out.append(mos("cm_p2", "cm", "dn", "cm_m", "vdd", "pfet", s["oai_p"]))
+    out.append(mos("cm_n1", "cm", "up_in", "vss", "vss", "nfet", nor_n))
+    out.append(mos("cm_n2", "cm", "dn_in", "vss", "vss", "nfet", nor_n))
+    out.append(mos("cm_p1", "cm_m", "up_in", "vdd", "vdd", "pfet", s["oai_p"]))
+    out.append(mos("cm_p2", "cm", "dn_in", "cm_m", "vdd", "pfet", s["oai_p"]))
     out.append(mos("cmb_n", "cmb", "cm", "vss", "vss", "nfet", s["inv_n"]))
     out.append(mos("cmb_p", "cmb", "cm", "vdd", "vdd", "pfet", s["inv_p"]))
     out.append("")

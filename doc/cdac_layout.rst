@@ -25,11 +25,65 @@ bottom plates) collect the column straps. Below the buses, the eight drivers are
 stacked in the order Ma, Mb, Y, X, P, Q1, Q2 and R. Each driver is one row of
 transistors in four runs (p-side switches in NMOS and PMOS, the decode gates, then
 the n-side switches), with one met1 track for each of its nets above the row. The
-bottom plates rise on met3 to the left of the drivers, and vss, vdd, vref, vcm and
-hold run on met2 to their right.
+input stages of up and dn are placed where the PMOS and NMOS decode runs meet, so
+each line's track is only a few contacts long. The bottom plates rise on met3 to
+the left of the drivers, and vss, vdd, vref, vcm and hold run on met2 to their
+right.
 
-The block is 113 µm by 213 µm, and signoff gives its area as 24,126 µm² from the
+The block is 127 µm by 234 µm, and signoff gives its area as 29,713 µm² from the
 run of ``signoff run signoff/cdac.toml``.
+
+Driver input stages
+-------------------
+
+Every up and dn line enters its driver through an input stage of two inverters,
+so the logic's cell drives a small, fixed load and the decode gates are driven
+from inside the block. The polarity is kept, and the decode is the one the drivers
+had before, with one change in the 8-unit drivers. Their vref gate takes the
+other line from the first inverter of its stage instead of through its hold gate,
+which is the same logic because hold is already in that gate's stack, and it
+removes two stages from the slowest path.
+
+The first inverter is 3.36 µm NMOS and 6.72 µm PMOS in every driver, the widest row
+of the delay table that keeps the line under 15 fF of gate. The generator sizes
+the second inverter from the same table for the decode behind it (6.72 µm in the
+8-unit drivers, 3.36 µm or 1.68 µm in the smaller ones). The figures below come
+from the extracted layout, the gate loads from the kit's gate capacitance per
+micrometre (1.1 fF for NMOS, 1.3 fF for PMOS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Gate before
+     - Gate now
+     - Wiring now
+   * - Ma, Mb
+     - 80.2 fF
+     - 12.4 fF
+     - 6.7 fF to 7.5 fF
+   * - Y
+     - 32.0 fF
+     - 12.4 fF
+     - 6.2 fF to 6.7 fF
+   * - X, R
+     - 8.4 fF
+     - 12.4 fF
+     - 6.1 fF to 6.7 fF
+   * - P, Q2
+     - 5.3 fF
+     - 12.4 fF
+     - 6.1 fF to 6.6 fF
+   * - Q1
+     - 3.3 fF
+     - 12.4 fF
+     - 6.1 fF to 6.6 fF
+
+Note that the lines of the small groups see more gate than before, because every
+line has the same stage. The stage's delay, from the line at half supply to the
+second inverter's output at half supply, is 229 ps to 251 ps at ss_hot in the
+8-unit drivers, measured on the cdac_step deck of the ss_hot run with the extracted
+layout. The extraction holds 541 MOS devices, against 429 without the input stages.
 
 Unit placement
 --------------
@@ -227,29 +281,29 @@ The top plates differ by 0.041%.
      - p strap
      - n strap
    * - Ma
-     - 65.77 fF
-     - 81.30 fF
+     - 66.10 fF
+     - 83.23 fF
    * - Mb
-     - 68.04 fF
-     - 84.53 fF
+     - 68.65 fF
+     - 86.76 fF
    * - Y
-     - 65.73 fF
-     - 81.69 fF
+     - 66.68 fF
+     - 83.93 fF
    * - X
-     - 45.97 fF
-     - 56.32 fF
+     - 47.25 fF
+     - 58.69 fF
    * - P
-     - 42.20 fF
-     - 51.53 fF
+     - 44.21 fF
+     - 54.61 fF
    * - Q1
-     - 37.52 fF
-     - 44.23 fF
+     - 40.01 fF
+     - 47.73 fF
    * - Q2
-     - 49.16 fF
-     - 56.67 fF
+     - 51.97 fF
+     - 60.55 fF
    * - R
-     - 53.66 fF
-     - 63.53 fF
+     - 55.90 fF
+     - 66.96 fF
 
 The strap figures count the plate's own wiring, the straps, the bus, the rise and
 the driver's output track, with couplings to every other net. The n straps are
@@ -264,11 +318,17 @@ extraction and one row. The row holds the largest bottom-plate step of the
 cdac_step bench (the 011 case in DAC2 and its mirror in DAC1) to LSB/4 within
 0.8 ns at ss_hot. The bench loads the top plates with the comparators and the
 decoupling block, which it includes from ``blocks/`` because they are not drawn
-cells of this configuration. The extracted netlist carries no wire resistance, so
+cells of this configuration. Each line is driven through a copy of the kit's
+a21o_2 cell (its B1 input, with its own output stage and 5 fF of wire), and the
+step is timed from the rising line of the deciding group at half supply, so the
+input stage's delay is inside the figure. The falling line of the same group
+crosses about 40 ps later. The LSB is read from the step of Q1 2.2 ns after its
+line, because the 1-unit driver needs about 1.3 ns at ss_hot to bring its plates
+within a percent. The extracted netlist carries no wire resistance, so
 the settling figure leaves out the straps' resistance.
 
-The run of ``signoff run signoff/cdac.toml`` in CI ended SIGNOFF PASS. It gave
-0.747 ns at ss_hot on the extracted layout. ``signoff sim
+A run of ``signoff run signoff/cdac.toml`` with the input stages ended SIGNOFF
+PASS. It gave 0.654 ns at ss_hot on the extracted layout. ``signoff sim
 signoff/cdac.toml cdac_step --corner CORNER`` on the extracted layout gave:
 
 .. list-table::
@@ -278,17 +338,17 @@ signoff/cdac.toml cdac_step --corner CORNER`` on the extracted layout gave:
      - settle_ns
      - lsb_mv
    * - tt
-     - 0.625 ns
-     - 32.6 mV
+     - 0.596 ns
+     - 32.7 mV
    * - ss_hot
-     - 0.747 ns
+     - 0.654 ns
      - 33.7 mV
    * - ff_hot
-     - 0.497 ns
-     - 31.4 mV
+     - 0.475 ns
+     - 31.5 mV
 
 On the schematic, which has no wire loads, ``signoff sim signoff/cdac.toml
-cdac_step --corner ss_hot --schematic`` gave 0.44 ns and 38.7 mV. Most of the
+cdac_step --corner ss_hot --schematic`` gave 0.378 ns and 38.7 mV. Most of the
 difference is the wiring of the decode nodes in the 8-unit drivers (see the design
 notes).
 

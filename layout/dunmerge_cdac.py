@@ -233,8 +233,9 @@ def parse_driver(lines):
         if line.startswith("x"):
             fields = line.split()
             values = dict(field.split("=") for field in fields[6:])
-            devices.append({"d": fields[1], "g": fields[2], "s": fields[3], "b": fields[4],
-                            "kind": fields[5].split("__")[1][:4], "w": float(values["w"])})
+            devices.append({"name": fields[0][1:], "d": fields[1], "g": fields[2], "s": fields[3],
+                            "b": fields[4], "kind": fields[5].split("__")[1][:4],
+                            "w": float(values["w"])})
     return ports, devices
 
 
@@ -263,9 +264,20 @@ def draw_driver(y, index, units, held, reach):
     def decode(d):
         return not switch("p")(d) and not switch("n")(d)
 
+    # Place the input stages where the PMOS and NMOS runs meet, the line's inverters
+    # innermost, so each line's track stays a few contacts long.
+    stage = ["up_in", "dn_in", "up_bar", "dn_bar"]
+
+    def order(kind):
+        members = part(kind, decode)
+        inputs = sorted((d for d in members if d["name"][:-2] in stage),
+                        key=lambda d: stage.index(d["name"][:-2]))
+        rest = [d for d in members if d not in inputs]
+        return rest + inputs if kind == "pfet" else inputs[::-1] + rest
+
     runs = [("nfet", part("nfet", switch("p"))),
-            ("pfet", part("pfet", switch("p")) + part("pfet", decode)),
-            ("nfet", part("nfet", decode) + part("nfet", switch("n"))),
+            ("pfet", part("pfet", switch("p")) + order("pfet")),
+            ("nfet", order("nfet") + part("nfet", switch("n"))),
             ("pfet", part("pfet", switch("n")))]
     x = 0.1
     for kind, members in runs:
