@@ -14,7 +14,7 @@ cplate node vss 680f
 * three comparators on two DACs
 * d1 and d2 are the differential top-plate voltages of DAC1 and DAC2. The outer comparators
 * decide on d1 and d2, the middle one on d1 + d2, with pair A on (VOP1, VON2) and pair B on
-* (VOP2, VON1). Every rail carries the logic's input bridge and routing.
+* (VOP2, VON1). Every rail carries the logic's pins and wire.
 .subckt trio clock_in clk lowp lown midp midn highp highn vdd vss d1=0 d2=0
 xop1 vop1 vss plate level={vcm+d1/2}
 xon1 von1 vss plate level={vcm-d1/2}
@@ -46,12 +46,14 @@ cdvo dvo vss 50f
 xlow vop1 von1 clk lowp lown vdd vss dunmerge_comparator
 xmid vop1 von2 vop2 von1 clk midp midn vdd vss dunmerge_comparator_mid
 xhigh vop2 von2 clk highp highn vdd vss dunmerge_comparator
-clowp lowp vss 10f
-clown lown vss 10f
-cmidp midp vss 10f
-cmidn midn vss 10f
-chighp highp vss 10f
-chighn highn vss 10f
+
+* logic's pins and wire on every rail
+clowp lowp vss 50f
+clown lown vss 50f
+cmidp midp vss 50f
+cmidn midn vss 50f
+chighp highp vss 50f
+chighn highn vss 50f
 .ends trio
 
 * supply and clock
@@ -105,7 +107,10 @@ tran 2p 10.5n
 let supply = -1
 meas tran supply find v(vdd) at=1n
 let half = supply/2
+let rise_low = 0.1*supply
+let rise_high = 0.9*supply
 let worst = 0
+let slowest_rise = 0
 let failures = 0
 if supply < 0
   echo "supply not found"
@@ -139,6 +144,18 @@ foreach case edge_above edge_below cycle1_above cycle1_below flat_above flat_bel
         let worst = delay
       end
     end
+
+    * rail's own edge into the logic's load, which the logic's flow takes as its input transition
+    let rail_rise = -1
+    meas tran rail_rise trig v(win_{$case}_$name) val=$&rise_low rise=1 from=$&clock_edge targ v(win_{$case}_$name) val=$&rise_high rise=1 from=$&clock_edge
+    if rail_rise < 0
+      echo "rise of comparator $name of $case not found"
+      let failures = failures + 1
+    else
+      if rail_rise > slowest_rise
+        let slowest_rise = rail_rise
+      end
+    end
   end
 end
 
@@ -151,6 +168,8 @@ let power = -supply*charge/6*120e6*1e6
 if failures = 0
   echo "power_uw = $&power"
   echo "delay_ns = $&worst"
+  let rise_ps = slowest_rise*1e12
+  echo "rail_rise_ps = $&rise_ps"
 end
 rusage time
 quit

@@ -28,11 +28,11 @@ xmid_bp mid_bp 0 plate level={vcm-shift/2+mid_input/2}
 xmid_bn mid_bn 0 plate level={vcm-shift/2-mid_input/2}
 xmid mid_ap mid_an mid_bp mid_bn clk mid_dp mid_dn vdd 0 dunmerge_comparator_mid
 
-* logic input and routing on every rail
-couter_dp outer_dp 0 10f
-couter_dn outer_dn 0 10f
-cmid_dp mid_dp 0 10f
-cmid_dn mid_dn 0 10f
+* logic's pins and wire on every rail
+couter_dp outer_dp 0 50f
+couter_dn outer_dn 0 50f
+cmid_dp mid_dp 0 50f
+cmid_dn mid_dn 0 50f
 
 * second outer comparator at vcm
 * The added comparators come after the first two and have their own clock feeds, so the
@@ -41,8 +41,8 @@ rclock_high clock_source clk_high 50
 xhigh_p high_p 0 plate level={vcm+high_input/2}
 xhigh_n high_n 0 plate level={vcm-high_input/2}
 xhigh high_p high_n clk_high high_dp high_dn vdd 0 dunmerge_comparator
-chigh_dp high_dp 0 10f
-chigh_dn high_dn 0 10f
+chigh_dp high_dp 0 50f
+chigh_dn high_dn 0 50f
 
 * middle comparator on cycle 2's common modes
 rclock_mid2 clock_source clk_mid2 50
@@ -51,8 +51,8 @@ xmid2_an mid2_an 0 plate level={vcm+shift2/2-mid2_input/2}
 xmid2_bp mid2_bp 0 plate level={vcm-shift2/2+mid2_input/2}
 xmid2_bn mid2_bn 0 plate level={vcm-shift2/2-mid2_input/2}
 xmid2 mid2_ap mid2_an mid2_bp mid2_bn clk_mid2 mid2_dp mid2_dn vdd 0 dunmerge_comparator_mid
-cmid2_dp mid2_dp 0 10f
-cmid2_dn mid2_dn 0 10f
+cmid2_dp mid2_dp 0 50f
+cmid2_dn mid2_dn 0 50f
 
 * middle comparator on cycle 3's common modes
 rclock_mid3 clock_source clk_mid3 50
@@ -61,8 +61,8 @@ xmid3_an mid3_an 0 plate level={vcm+shift3/2-mid3_input/2}
 xmid3_bp mid3_bp 0 plate level={vcm-shift3/2+mid3_input/2}
 xmid3_bn mid3_bn 0 plate level={vcm-shift3/2-mid3_input/2}
 xmid3 mid3_ap mid3_an mid3_bp mid3_bn clk_mid3 mid3_dp mid3_dn vdd 0 dunmerge_comparator_mid
-cmid3_dp mid3_dp 0 10f
-cmid3_dn mid3_dn 0 10f
+cmid3_dp mid3_dp 0 50f
+cmid3_dn mid3_dn 0 50f
 
 .control
 set num_threads=1

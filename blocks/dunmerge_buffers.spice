@@ -3,8 +3,8 @@
 + cmpclk trk trkb trks trkbs hold do5 do4 do3 do2 do1 do0 dvo vdd vss
 
 * clock receiver
-xreceive_n clock_bar clkin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ smallest, the 50 ohm source drives it
-xreceive_p clock_bar clkin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xreceive_n clock_bar clkin vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives lclk's stage and the retiming flop, 10 fF (delay table, 0.84 um)
+xreceive_p clock_bar clkin vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 xlocal_n lclk clock_bar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ 90 ps into 10 fF and the NAND (delay table, 0.84 um)
 xlocal_p lclk clock_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
@@ -32,6 +32,15 @@ xdone_pa done_m1 waiting0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.365
 xdone_pb done_m2 waiting1 done_m1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 xdone_pc done waiting2 done_m2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 
+* stop delayed past the logic's set time
+* A decision register closes its loop only while its rail and cmpclk are both high, which takes
+* it 0.45 ns at ss_100C_1v60. The stop latch alone let cmpclk fall 0.40 ns after the last rail
+* at ff_hot, so the long-channel edges of this pair hold it back by about 0.2 ns to 0.3 ns.
+xdone_delay_n done_bar done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ l=0.5 delays the rising done
+xdone_delay_p done_bar done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xdone_late_n done_late done_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdone_late_p done_late done_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ l=0.5, the same again
+
 * stop latch, set by done and cleared while the clock is low
 * Once every comparator has decided, the comparators reset at once instead of at the clock's
 * falling edge. A latched comparator holds its input pair's channel charge, and releasing it
@@ -43,9 +52,9 @@ xstop_na stop lclk_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 a
 xstop_nb stop stop_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xstop_pa stop_m lclk_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xstop_pb stop stop_bar stop_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xstopb_na stop_bar done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xstopb_na stop_bar done_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xstopb_nb stop_bar stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xstopb_pa stopb_m done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xstopb_pa stopb_m done_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xstopb_pb stop_bar stop stopb_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * comparator clock, gated by hold and the stop latch
@@ -58,9 +67,37 @@ xgate_pc cmpclk_bar stop_bar vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 
 xcmpclk_n cmpclk cmpclk_bar vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ PMOS 14 um: 100 ps rise (10-90%) at ss_cold into 85 fF of three comparator clocks (tail w=8) and wire
 xcmpclk_p cmpclk cmpclk_bar vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 as=4.06 ad=2.03 ps=29.16 pd=14.58
 
+* track window retimed on the clock's falling edge
+* The logic's trk opens a period early and moves 0.3 ns to 1.7 ns after a falling edge, so this
+* flop takes it one falling edge later and the samplers close and open on the clock itself. The
+* master is transparent while the clock is high and the slave while it is low.
+xretime_clock_n retime_clock clock_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ second phase, four gates of the flop
+xretime_clock_p retime_clock clock_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* master
+xwindow_n window_bar trkin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ input stage, keeps the flop's clock kick off the logic's pin
+xwindow_p window_bar trkin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xmaster_pass_n window_bar retime_clock master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ smallest, a few fF on each node
+xmaster_pass_p window_bar clock_bar master vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xmaster_out_n master_bar master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmaster_out_p master_bar master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xmaster_keep_n master_keep master_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmaster_keep_p master_keep master_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xmaster_hold_n master_keep clock_bar master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmaster_hold_p master_keep retime_clock master vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* slave and the shared first stage of the gate drivers
+* The slave passes the opening edge through its NMOS, which the first clock phase turns on.
+xslave_pass_n master_bar clock_bar slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xslave_pass_p master_bar retime_clock slave vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xtrack_n track_bar slave vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 25 fF of driver gates
+xtrack_p track_bar slave vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xslave_keep_n slave_keep track_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xslave_keep_p slave_keep track_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xslave_hold_n slave_keep retime_clock slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xslave_hold_p slave_keep clock_bar slave vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
 * sampler gate drivers
-xtrack_n track_bar trkin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ shared first stage, 25 fF of gates
-xtrack_p track_bar trkin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtrk_n trk track_bar vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ NMOS 6 um: trk falls in 80 ps (10-90%, tt) on four sampler NMOS gates and wire
 xtrk_p trk track_bar vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58
 xtrkb_pre_n trkb_pre track_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ taper 1:4 towards the trkb stage
@@ -125,6 +162,8 @@ xoutv_n dvo outv_mid vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=
 xoutv_p dvo outv_mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
 
 * wire loads
+cwclock_bar clock_bar vss 2f
+cwretime_clock retime_clock vss 2f
 cwlclk lclk vss 5f
 cwcmpclk cmpclk vss 20f
 cwtrk trk vss 20f

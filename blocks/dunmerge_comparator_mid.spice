@@ -22,7 +22,7 @@ xkbn pp inbn pp vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=1 as=1.044 ad=1.044 ps=7
 * Pair A sits near 1.04 V in cycle 1, in strong inversion with little integration gain, so
 * the latch's own mismatch reached the input almost whole. Eight times the first latch area
 * took the offset sigma from 5.09 mV to 2.95 mV at typical and leaves the plate load alone.
-xlnp xp xn pp vss sky130_fd_pr__nfet_01v8 w=6 l=0.4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 2.4 um2 for the latch offset, 1.06 ns worst at ss_cold (comparator_delay)
+xlnp xp xn pp vss sky130_fd_pr__nfet_01v8 w=6 l=0.4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 2.4 um2 for the latch offset, 1.12 ns worst at ss_cold (comparator_delay)
 xlnn xn xp pn vss sky130_fd_pr__nfet_01v8 w=6 l=0.4 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xlpp xp xn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ matched to the NMOS area, pulls the winning node up past the output threshold
 xlpn xn xp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.4 as=1.74 ad=1.74 ps=12.58 pd=12.58
@@ -36,15 +36,30 @@ xrxn xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 p
 xrpp pp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrpn pn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* output inverters
-xonp dp xp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ about 80 ps into 10 fF at ss_hot (delay table)
-xopp dp xp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xonn dn xn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xopn dn xn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* output stages
+* The first inverter is the one that the latch was sized with, so its nodes keep their load,
+* offset and kickback. Two more stages drive the rail, skewed for the deciding edge: the
+* middle one falls and the last one rises.
+xonp xp_bar xp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ latch's own load, unchanged
+xopp xp_bar xp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmnp dp_bar xp_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ NMOS 2 um pulls down the last stage's 10 um of gate, PMOS 1 um only resets it
+xmpp dp_bar xp_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdnp dp dp_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ reset only, the rail has until the next evaluation to fall
+xdpp dp dp_bar vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ PMOS 8 um: the rail rises in 106 ps (10-90%, ss_cold) into 50 fF of logic pins and wire and the buffers' NOR
+xonn xn_bar xn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xopn xn_bar xn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmnn dn_bar xn_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmpn dn_bar xn_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdnn dn dn_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdpn dn dn_bar vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 
 * wire loads
 cwxp xp vss 2f
+cwxp_bar xp_bar vss 1f
+cwdp_bar dp_bar vss 1f
 cwxn xn vss 2f
+cwxn_bar xn_bar vss 1f
+cwdn_bar dn_bar vss 1f
 cwpp pp vss 1f
 cwpn pn vss 1f
 cwtail tail vss 1f
