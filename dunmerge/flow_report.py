@@ -6,8 +6,17 @@ import os
 import re
 import sys
 
-TIMING = ("flow_setup_slack_ns", "flow_hold_slack_ns", "rail_to_line_ns", "held_to_line_ns",
-          "held_to_line_slack_ns", "decision_to_code_slack_ns")
+TIMING = ("flow_setup_slack_ns", "flow_hold_slack_ns", "rail_to_line_ns",
+          "decision_to_code_slack_ns", "line_rise_transition_ns", "line_fall_transition_ns")
+
+# Timing argument of the capture window at both Liberty corners
+WINDOW = tuple(f"{figure}_{corner}_ns" for corner in ("slow", "fast")
+               for figure in ("decision_set", "set_end", "held_slack", "slot_change",
+                              "slot_after_cmpclk", "window_ready_slack"))
+
+# Routed loads of the rails and of cmpclk
+LOADS = ("load_dp0_ff", "load_dp1_ff", "load_dp2_ff", "load_dn0_ff", "load_dn1_ff",
+         "load_dn2_ff", "load_cmpclk_ff")
 DRIVE = ("finish__timing__drv__max_slew", "finish__timing__drv__max_cap",
          "finish__timing__drv__max_fanout")
 
@@ -23,8 +32,8 @@ def last_count(text, pattern, what):
 def timing_figures(text):
     """Return the timing script's figures, each required once or more."""
     figures = {}
-    for name in TIMING:
-        values = re.findall(rf"^{name} = (-?\d+\.\d+)$", text, re.M)
+    for name in TIMING + WINDOW + LOADS:
+        values = re.findall(rf"^{re.escape(name)} = (-?\d+\.\d+)$", text, re.M)
         if not values:
             raise ValueError(f"no {name} line in the timing output")
         figures[name] = float(values[-1])
@@ -55,16 +64,24 @@ def figures(folder):
     with open(os.path.join(logs, "6_report.json")) as handle:
         metrics = json.load(handle)
     text = ""
-    for name in ("timing_slack.log", "timing_rails.log"):
+    for name in ("timing_slack.log", "timing_rails.log", "timing_window_slow.log",
+                 "timing_window_fast.log"):
         with open(os.path.join(folder, name)) as handle:
             text += handle.read()
     timing = timing_figures(text)
+    held = {
+        "held_to_line_ns": max(timing["decision_set_slow_ns"], timing["decision_set_fast_ns"]),
+        "held_to_line_slack_ns": min(timing["held_slack_slow_ns"], timing["held_slack_fast_ns"]),
+    }
     return {
         "violations": violations(route_log, text, metrics),
-        "setup_slack_ns": min(timing["flow_setup_slack_ns"], timing["held_to_line_slack_ns"],
-                              timing["decision_to_code_slack_ns"]),
+        "setup_slack_ns": min(timing["flow_setup_slack_ns"], held["held_to_line_slack_ns"],
+                              timing["decision_to_code_slack_ns"],
+                              timing["window_ready_slack_slow_ns"],
+                              timing["window_ready_slack_fast_ns"]),
         "hold_slack_ns": timing["flow_hold_slack_ns"],
         **timing,
+        **held,
     }
 
 

@@ -19,11 +19,11 @@ BUBBLES = ((False, True, False), (False, False, True), (True, False, True),
            (False, True, True))
 
 
-def line_word(decisions, active=True):
+def line_word(decisions):
     """Return {up1, dn1, up2, dn2} as the switching tables drive them."""
     word = 0
     for table in (switching.DAC1, switching.DAC2):
-        lines = switching.driver_lines(table, decisions, active)
+        lines = switching.driver_lines(table, decisions)
         for side in (0, 1):
             byte = sum(int(pair[side]) << (7 - index) for index, pair in enumerate(lines))
             word = (word << 8) | byte
@@ -66,19 +66,45 @@ def cases():
     return result
 
 
+# Edges of cmpclk and the rails in ps, drawn on a 50 ps grid
+# cmpclk rises 200 to 500 ps after clk and falls 293 to 433 ps after clk falls, or 404 to
+# 666 ps after the last of three decisions, and the rails reset 374 to 590 ps after it
+# (buffers_timing at tt, ss_cold, ss_hot and ff_hot: clock_to_cmpclk_fall_ps,
+# rail_to_cmpclk_ps, and rail_high_ps less rail_to_cmpclk_ps). A rail rises 150 ps (a large
+# overdrive at ff_hot) to 1150 ps (comparator_delay at ss_cold, 1.12 ns) after cmpclk.
+GRID_PS = 50
+CMPCLK_RISE_PS = (200, 500)
+CMPCLK_STOP_PS = (400, 700)
+CMPCLK_LATE_PS = (250, 450)
+RAIL_RESET_PS = (350, 600)
+DECISION_PS = (150, 1150)
+
+
+def draw(rng, bounds):
+    """Return a time in ps between two bounds on the stimulus grid."""
+    return rng.randrange(bounds[0] // GRID_PS, bounds[1] // GRID_PS + 1) * GRID_PS
+
+
 def write_cases(path, seed=SEED):
-    """Write one line a frame: rails, decision times in ps and the expected lines and code."""
+    """Write one line a frame: rails, decision and cmpclk times in ps and the expected lines and code.
+
+    The lines while tracking are those before cycle 1, because the pre-shift lines stay
+    set and only hold keeps their plates at vcm.
+    """
     rng = random.Random(seed)
     count = 0
     with open(path, "w") as handle:
         for name, decisions in cases():
             masks = [rail_masks(cycle) for cycle in decisions]
-            delays = [rng.randrange(2, 12) * 100 for _ in range(9)]
+            delays = [draw(rng, DECISION_PS) for _ in range(9)]
+            edges = [draw(rng, bounds) for _ in range(3)
+                     for bounds in (CMPCLK_RISE_PS, CMPCLK_STOP_PS, CMPCLK_LATE_PS, RAIL_RESET_PS)]
             words = [line_word(decisions[:cycle]) for cycle in range(4)]
-            words.append(line_word(decisions, active=False))
+            words.append(line_word([]))
             fields = [name, str(switching.output_code(decisions))]
             fields += [f"{mask:x}" for pair in masks for mask in pair]
             fields += [str(delay) for delay in delays]
+            fields += [str(edge) for edge in edges]
             fields += [f"{word:08x}" for word in words]
             handle.write(" ".join(fields) + "\n")
             count += 1

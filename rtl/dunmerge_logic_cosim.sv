@@ -1,6 +1,6 @@
 // dunmerge logic packed for d_cosim
 module dunmerge_logic_cosim (
-    input  logic [7:0]  inputs,
+    input  logic [8:0]  inputs,
     output logic [39:0] outputs
 );
 
@@ -8,10 +8,11 @@ module dunmerge_logic_cosim (
     logic [7:0] up1, dn1, up2, dn2;
     logic [5:0] dout;
 
-    // Unpack clk, rst_n, dp[2:0], dn[2:0]
+    // Unpack clk, rst_n, cmpclk, dp[2:0], dn[2:0]
     dunmerge_logic logic_core (
-        .clk    (inputs[7]),
-        .rst_n  (inputs[6]),
+        .clk    (inputs[8]),
+        .rst_n  (inputs[7]),
+        .cmpclk (inputs[6]),
         .dp     (inputs[5:3]),
         .dn     (inputs[2:0]),
         .trk    (trk),

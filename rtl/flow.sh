@@ -36,6 +36,11 @@ STEP=slack openroad -no_splash -exit rtl/flow/report.tcl > "$out/flow/timing_sla
     || { tail -20 "$out/flow/timing_slack.log"; exit 1; }
 STEP=rails openroad -no_splash -exit rtl/flow/report.tcl > "$out/flow/timing_rails.log" 2>&1 \
     || { tail -20 "$out/flow/timing_rails.log"; exit 1; }
+for corner in slow fast; do
+    STEP=window CORNER=$corner openroad -no_splash -exit rtl/flow/report.tcl \
+        > "$out/flow/timing_window_$corner.log" 2>&1 \
+        || { tail -20 "$out/flow/timing_window_$corner.log"; exit 1; }
+done
 "$python" -m dunmerge.flow_report "$out/flow"
 
 # Run the logic bench on the routed netlist with its slow-corner delays

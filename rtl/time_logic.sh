@@ -11,23 +11,28 @@ rm -rf "$out" && mkdir -p "$out" && cd "$out"
 
 # Write the constraints shared by sizing and timing
 # Rails are low in reset, so a decision is a rising rail. Its falling edge is the
-# comparator's reset, which the held decision covers.
-cat > constraints.tcl <<'EOF'
+# comparator's reset, which the held decision covers. Each latch's loop is cut at its
+# keep gate, and the other rail's inverse and a clearing latch output are dropped, as
+# in the flow's constraints.
+cat > constraints.tcl <<EOF
 set rails [get_ports {dp[*] dn[*]}]
 set lines [get_ports {up1[*] dn1[*] up2[*] dn2[*]}]
-set_input_transition 0.1 [all_inputs]
-set_load 0.015 [all_outputs]
-set_max_delay 0.5 -rise_from $rails -to $lines
+source $root/rtl/flow/dunmerge_loads.tcl
+set_max_delay 0.5 -rise_from \$rails -to \$lines
+set_disable_timing -from B -to Y [get_cells -hierarchical *u_keep]
+set_false_path -rise_from \$rails -through [concat [get_pins -hierarchical u_hi*u_set/A] \\
+    [get_pins -hierarchical *u_enable/B]]
+set_false_path -rise_from \$rails -fall_through [get_pins -hierarchical *u_hold/Y]
 EOF
 
 # Synthesise
-# insbuf gives every line port its own driver, because yosys otherwise drives the
-# lines of one decision from one net, which no later step splits.
+# The kit's cells are read as black boxes first, since the latches and line drivers
+# are written as kit gates.
 echo "synthesising rtl/dunmerge_logic.sv"
 cat > synth.ys <<EOF
+read_liberty -lib $LIBERTY
 read_slang $root/rtl/dunmerge_logic.sv
 synth -top dunmerge_logic
-insbuf
 dfflibmap -dont_use *lpflow* -liberty $LIBERTY
 abc -D 500 -dont_use *lpflow* -liberty $LIBERTY
 opt_clean -purge

@@ -19,7 +19,7 @@ def test_cases_cover_codes_bubbles_and_undecided(tmp_path):
     lines = path.read_text().splitlines()
     print(f"{count} frames written")
     assert count == len(lines) == 136
-    assert all(len(line.split()) == 22 for line in lines)
+    assert all(len(line.split()) == 34 for line in lines)
     names = [line.split()[0] for line in lines]
     assert sum(name.startswith("code_") for name in names) == 64
     assert sum(name.startswith("bubble_") for name in names) == 48
@@ -90,10 +90,15 @@ def test_flow_report_known_answer():
     assert figures["hold_slack_ns"] == pytest.approx(0.18)
     assert figures["rail_to_line_ns"] == pytest.approx(0.891)
     assert figures["held_to_line_ns"] == pytest.approx(1.65)
+    assert figures["held_to_line_slack_ns"] == pytest.approx(-1.105)
+    assert figures["load_dp2_ff"] == pytest.approx(61.0)
+    assert figures["slot_change_fast_ns"] == pytest.approx(0.448)
 
 
 @pytest.mark.parametrize("name, old, new", [
-    ("timing_rails.log", "held_to_line_ns = 1.650", "held_to_line_ns = n/a"),
+    ("timing_window_slow.log", "decision_set_slow_ns = 1.650", "decision_set_slow_ns = n/a"),
+    ("timing_window_fast.log", "held_slack_fast_ns = 0.033", ""),
+    ("timing_rails.log", "load_dn1_ff = 44.0", "load_dn1_ff = 44"),
     ("timing_slack.log", "[INFO ANT-0002] Found 2 net violations.", ""),
     ("logs/sky130hd/dunmerge_logic/base/5_2_route.log", "Number of violations", "violations"),
     ("logs/sky130hd/dunmerge_logic/base/6_report.json", '"finish__timing__drv__max_cap": 0, ', ""),
@@ -109,10 +114,11 @@ def test_flow_report_refuses_garbled_input(tmp_path, name, old, new):
         flow_report.figures(str(folder))
 
 
-def test_flow_report_refuses_missing_log(tmp_path):
+@pytest.mark.parametrize("name", ["timing_rails.log", "timing_window_fast.log"])
+def test_flow_report_refuses_missing_log(tmp_path, name):
     folder = tmp_path / "flow_run"
     shutil.copytree(os.path.join(CASES, "flow_run"), folder)
-    os.remove(folder / "timing_rails.log")
+    os.remove(folder / name)
     with pytest.raises(OSError):
         flow_report.figures(str(folder))
     assert flow_report.main([str(folder)]) == 1

@@ -2,6 +2,7 @@
 module dunmerge_logic (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       cmpclk,
     input  logic [2:0] dp,
     input  logic [2:0] dn,
     output logic       trk,

@@ -30,11 +30,13 @@ module live_rail_tb;
         #0.001 check_lines("lines hold after the rails reset", 32'b0111_0000_1000_0000_0100_0000_1000_0000);
         #1.399 check_lines("lines hold to the falling edge", 32'b0111_0000_1000_0000_0100_0000_1000_0000);
 
-        // Raise c3 low 100 ps after the falling edge, and drop it before the next rising edge
+        // Raise c3 low after the falling edge while cmpclk is still high, and reset it
+        // 150 ps after cmpclk falls, as a late comparator does
+        // The decision belongs to cycle 1, although the slot has moved, and cycle 2 stays clear.
         #0.2 dn = 3'b100;
-        #0.001 check_lines("late rail sets no line", 32'b0111_0000_1000_0000_0100_0000_1000_0000);
-        #1.399 dn = 3'b000;
-        #1.2 check_lines("late rail leaves cycle 2 clear", 32'b0111_0000_1000_0000_0100_0000_1000_0000);
+        #0.001 check_lines("late rail sets its own cycle's line", 32'b0111_0000_1000_0000_0101_0000_1000_0000);
+        #0.299 dn = 3'b000;
+        #2.3 check_lines("late rail leaves cycle 2 clear", 32'b0111_0000_1000_0000_0101_0000_1000_0000);
 
         // Cycles 2 and 3: every comparator low
         #0.3 dn = 3'b111;

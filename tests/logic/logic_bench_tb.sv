@@ -8,16 +8,13 @@ module logic_bench_tb;
     realtime line_move = 0;
     realtime line_delay = 0;
 
-    // Shortest high time of a comparator rail
-    // buffers_timing gives 574 ps at ff_hot, taken down to the 100 ps stimulus grid.
-    int      rail_high_ps = 500;
-
-    // Take the last rail rise and line move while clk is high
+    // Take the last rail rise, and the last line move of a cycle before the frame's clear
+    bit      in_cycle = 1'b0;
     always @(posedge dp[0] or posedge dp[1] or posedge dp[2]
              or posedge dn[0] or posedge dn[1] or posedge dn[2])
         rail_rise = $realtime;
     always @(up1 or dn1 or up2 or dn2) begin
-        if (clk)
+        if (in_cycle)
             line_move = $realtime;
         if (holding) begin
             $display("FAIL line moved at %0t after its rails reset: up1 %b dn1 %b up2 %b dn2 %b",
@@ -46,10 +43,12 @@ module logic_bench_tb;
             moves[index] = 0;
         last_lines = {up1, dn1, up2, dn2};
         counting = 1'b1;
+        in_cycle = 1'b1;
     endtask
 
     task automatic check_count(input string name, input int step);
         counting = 1'b0;
+        in_cycle = 1'b0;
         for (int index = 0; index < 32; index++)
             if (moves[index] > 1) begin
                 $display("FAIL %s in cycle %0d: line %0d of {up1, dn1, up2, dn2} moved %0d times",
@@ -76,8 +75,10 @@ module logic_bench_tb;
         logic [2:0]  high [3];
         logic [2:0]  low [3];
         int          delay [3][3];
+        int          edges [3][4];
         logic [31:0] lines [5];
 
+        cmpclk_follows_clk = 1'b0;
         if ($value$plusargs("sdf=%s", sdf)) begin
             $display("annotating %s", sdf);
             $sdf_annotate(sdf, dut);
@@ -87,66 +88,79 @@ module logic_bench_tb;
 
         // Run one frame for each line of the file
         while (!$feof(file)) begin
-            count = $fscanf(file, "%s %d %h %h %h %h %h %h %d %d %d %d %d %d %d %d %d %h %h %h %h %h\n",
+            count = $fscanf(file, {"%s %d %h %h %h %h %h %h %d %d %d %d %d %d %d %d %d ",
+                                   "%d %d %d %d %d %d %d %d %d %d %d %d %h %h %h %h %h\n"},
                             name, code, high[0], low[0], high[1], low[1], high[2], low[2],
                             delay[0][0], delay[0][1], delay[0][2], delay[1][0], delay[1][1],
                             delay[1][2], delay[2][0], delay[2][1], delay[2][2],
+                            edges[0][0], edges[0][1], edges[0][2], edges[0][3],
+                            edges[1][0], edges[1][1], edges[1][2], edges[1][3],
+                            edges[2][0], edges[2][1], edges[2][2], edges[2][3],
                             lines[0], lines[1], lines[2], lines[3], lines[4]);
-            if (count != 22) begin
+            if (count != 34) begin
                 $display("FAIL unreadable case after %0d frames", frames);
                 failures++;
                 break;
             end
             check_lines(name, 0, lines[0]);
 
-            // Raise each rail at its decision time and reset them as the comparators do
-            // The comparators reset themselves rail_high after the last of three decisions,
-            // and with clk when one has not decided. Cycle 3 moves no group, so its lines
-            // are checked before trk clears them.
+            // Raise cmpclk, each rail at its decision and reset them as the comparators do
+            // Edges are in ps from clk's rise: cmpclk at edges[0], each rail that decides
+            // delay after cmpclk. cmpclk falls edges[1] after the last of three decisions,
+            // or edges[2] after clk falls when one has not decided, and the rails reset
+            // edges[3] after cmpclk. Cycle 3 moves no group, so its lines are checked
+            // before the clear that ends the frame.
             for (int cycle = 0; cycle < 3; cycle++) begin
-                int      last;
-                bit      decided;
-                realtime reset_at;
+                int last, rise, fall, reset;
+                bit decided;
 
                 last = 0;
                 decided = (high[cycle] | low[cycle]) == 3'b111;
                 for (int bit_index = 0; bit_index < 3; bit_index++)
                     last = delay[cycle][bit_index] > last ? delay[cycle][bit_index] : last;
-                reset_at = decided ? (last + rail_high_ps) / 1000.0 : 2.5;
+                rise = edges[cycle][0];
+                fall = 2500 + edges[cycle][2];
+                if (decided && rise + last + edges[cycle][1] < fall)
+                    fall = rise + last + edges[cycle][1];
+                reset = fall + edges[cycle][3];
                 #0.1;
                 start_count();
-                for (int step = 1; step <= 24; step++) begin
-                    #0.1;
+                // Step to 4.1 ns, past the latest reset of the rails
+                for (int step = 1; step <= 80; step++) begin
+                    #0.05;
+                    if (step * 50 == rise)
+                        cmpclk = 1'b1;
                     for (int bit_index = 0; bit_index < 3; bit_index++)
-                        if (delay[cycle][bit_index] == step * 100) begin
+                        if (rise + delay[cycle][bit_index] == step * 50) begin
                             dp[bit_index] = high[cycle][bit_index];
                             dn[bit_index] = low[cycle][bit_index];
                         end
-                    if (reset_at <= step * 0.1 + 1e-6) begin
+                    if (step * 50 == fall)
+                        cmpclk = 1'b0;
+                    if (step * 50 == reset) begin
                         dp = '0;
                         dn = '0;
+                    end
+                    if (cycle == 2 && step == 50) begin
+                        check_count(name, 3);
+                        check_lines(name, 3, lines[3]);
                     end
                 end
                 if (line_move > rail_rise && line_move - rail_rise > line_delay)
                     line_delay = line_move - rail_rise;
-                if (cycle == 2) begin
-                    check_count(name, 3);
-                    check_lines(name, 3, lines[3]);
-                end
-                #0.1 dp = '0;
-                dn = '0;
-                #0.001 holding = cycle < 2;
-                #2.399 holding = 1'b0;
-                if (cycle < 2) begin
+
+                // Hold the lines still from the rails' reset to the next rising edge
+                if (cycle < 2)
                     check_count(name, cycle + 1);
+                #0.001 holding = cycle < 2;
+                #0.899 holding = 1'b0;
+                if (cycle < 2)
                     check_lines(name, cycle + 1, lines[cycle + 1]);
-                end
             end
 
-            // Check the code and the tracking lines after cycle 3
-            if ({up1, dn1, up2, dn2} !== lines[4] || trk !== 1'b1) begin
-                $display("FAIL %s while tracking: trk %b, up1 %b dn1 %b up2 %b dn2 %b, expected %h",
-                         name, trk, up1, dn1, up2, dn2, lines[4]);
+            // Check the code and the track window after cycle 3
+            if (trk !== 1'b1) begin
+                $display("FAIL %s: trk %b after cycle 3, expected 1", name, trk);
                 failures++;
             end
             if (dout !== code[5:0] || dvalid !== 1'b1) begin
@@ -154,8 +168,18 @@ module logic_bench_tb;
                          code);
                 failures++;
             end
+
+            // Check the lines once the clear has reached them, before the samplers open
+            // hold keeps every plate at vcm until the sampling edge of the next frame, so
+            // the clear only has to land within the first tracking period.
+            #5.0;
+            if ({up1, dn1, up2, dn2} !== lines[4]) begin
+                $display("FAIL %s while tracking: up1 %b dn1 %b up2 %b dn2 %b, expected %h",
+                         name, up1, dn1, up2, dn2, lines[4]);
+                failures++;
+            end
             frames++;
-            #10.0;
+            #5.0;
         end
         $fclose(file);
         $display("frames = %0d", frames);

@@ -1,6 +1,7 @@
 // Logic under test with its ports and clock
     logic       clk = 1'b1;
     logic       rst_n = 1'b1;
+    logic       cmpclk = 1'b0;
     logic [2:0] dp = '0;
     logic [2:0] dn = '0;
     logic       trk, dvalid;
@@ -11,6 +12,16 @@
     dunmerge_logic dut (.*);
 
     always #2.5 clk = ~clk;
+
+    // Raise cmpclk in periods 3 to 5 and drop it after clk falls, as the buffers do
+    // A testbench that times cmpclk itself clears cmpclk_follows_clk at time zero.
+    bit         cmpclk_follows_clk = 1'b1;
+    always @(posedge clk)
+        if (cmpclk_follows_clk && $rtoi($realtime) % 25 >= 9)
+            cmpclk <= #0.3 1'b1;
+    always @(negedge clk)
+        if (cmpclk_follows_clk)
+            cmpclk <= #0.25 1'b0;
 
     // Open the cases file named by +cases
     function automatic int open_cases();

@@ -4,6 +4,7 @@ module logic_reset_tb;
     // Hold reset from time zero, so that no reset edge comes
     logic       clk = 1'b1;
     logic       rst_n = 1'b0;
+    logic       cmpclk = 1'b0;
     logic [2:0] dp = '0;
     logic [2:0] dn = '0;
     logic       trk, dvalid;
@@ -15,6 +16,12 @@ module logic_reset_tb;
     dunmerge_logic dut (.*);
 
     always #2.5 clk = ~clk;
+
+    // Raise cmpclk in every period, since the frame starts at the reset's release
+    always @(posedge clk)
+        cmpclk <= #0.3 1'b1;
+    always @(negedge clk)
+        cmpclk <= #0.25 1'b0;
 
     task automatic count_unknown(input string step);
         logic [39:0] outputs;
