@@ -40,7 +40,8 @@ cpinv dvalid 0 50f
 
 .control
 set num_threads=1
-save dout5 dout4 dout3 dout2 dout1 dout0 dvalid vdd vcm xadc.trk xadc.trkb
+save dout5 dout4 dout3 dout2 dout1 dout0 dvalid vdd vcm vref reference xadc.trk xadc.trkb
++ xadc.cmpclk xadc.top1p xadc.top1n xadc.top2p xadc.top2n
 + xadc.xdac1.bot_p_ma xadc.xdac1.bot_n_ma xadc.xdac1.bot_p_mb xadc.xdac1.bot_n_mb
 + xadc.xdac2.bot_p_ma xadc.xdac2.bot_n_ma xadc.xdac2.bot_p_mb xadc.xdac2.bot_n_mb
 + vsupply#branch vreference#branch vcommon#branch
@@ -48,7 +49,7 @@ tran 500p 1650n
 
 * write the pin levels of every frame's code
 meas tran supply find v(vdd) at=1n
-shell rm -f adc_codes.txt adc_charge.txt adc_gap.txt
+shell rm -f adc_codes.txt adc_charge.txt adc_gap.txt adc_timing.txt
 let frame = 0
 while frame < 66
   let at = frame*25n + 24n
@@ -78,7 +79,7 @@ echo "supply $&supply 50e-9 1650e-9 $&qs_start $&qs_end" >> adc_charge.txt
 echo "reference 1.5 50e-9 1650e-9 $&qr_start $&qr_end" >> adc_charge.txt
 echo "common 0.75 50e-9 1650e-9 $&qc_start $&qc_end" >> adc_charge.txt
 
-* time the sampler opening and the first pre-shift move of every frame
+* time the sampler opening, the pre-shift and the comparisons of every frame
 * A plate's move is its last departure by 10 mV before the first comparison, because
 * the sampler's turn-off kick can push a plate 10 mV off vcm for a moment.
 let off_level = supply - 0.2
@@ -90,6 +91,10 @@ let move_2p7 = abs(v(xadc.xdac2.bot_p_ma) - v(vcm))
 let move_2n7 = abs(v(xadc.xdac2.bot_n_ma) - v(vcm))
 let move_2p6 = abs(v(xadc.xdac2.bot_p_mb) - v(vcm))
 let move_2n6 = abs(v(xadc.xdac2.bot_n_mb) - v(vcm))
+let top1 = v(xadc.top1p) - v(xadc.top1n)
+let top2 = v(xadc.top2p) - v(xadc.top2n)
+let droop = v(reference) - v(vref)
+let half = supply/2
 let frame = 2
 while frame < 66
   let start = frame*25n + 5n
@@ -107,6 +112,34 @@ while frame < 66
     end
   end
   echo "$&frame $&t_gate_n $&t_gate_p $&first" >> adc_gap.txt
+
+  * time the three comparisons and read the vref droop at each
+  let origin = frame*25n
+  foreach cycle 1 2 3
+    let search = origin + 3n + $cycle*5n
+    let t_found = -1
+    let v_found = -1
+    meas tran t_found when v(xadc.cmpclk)=$&half rise=1 from=$&search
+    if t_found > 0
+      meas tran v_found find droop at=$&t_found
+    end
+    let t_cmp$cycle = t_found
+    let droop$cycle = v_found
+  end
+
+  * time each DAC's pre-shift into a quarter LSB of its value at cycle 1's comparison
+  * The quarter LSB is a 64th of the pre-shift's own 16 LSB step in that frame.
+  foreach dac 1 2
+    let final = 0
+    let held = 0
+    let settle{$dac} = -1
+    meas tran final find top{$dac} at=$&t_cmp1
+    meas tran held find top{$dac} at=$&first
+    let quarter = abs(final - held)/64
+    let error = abs(top{$dac} - final)
+    meas tran settle{$dac} when error=$&quarter fall=last from=$&first to=$&t_cmp1
+  end
+  echo "$&frame $&t_cmp1 $&t_cmp2 $&t_cmp3 $&droop1 $&droop2 $&droop3 $&settle1 $&settle2" >> adc_timing.txt
   let frame = frame + 1
 end
 rusage time

@@ -14,7 +14,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     figures = record.figures(folder, vdd)
     for name in ("sndr_db", "power_mw", "power_supply_mw", "power_reference_mw",
-                 "power_common_mw", "preshift_gap_ps", "sample_time_ns", "lsb_mv"):
+                 "power_common_mw", "preshift_gap_ps", "sample_time_ns", "lsb_mv",
+                 "preshift_margin_ns", "vref_droop_mv", "vref_droop_c1_mv", "vref_droop_c2_mv",
+                 "vref_droop_c3_mv"):
         print(f"{name} = {figures[name]:.4g}")
 
 

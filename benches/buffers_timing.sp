@@ -63,12 +63,13 @@ xmiddle top1p top2n top2p top1n cmpclk middle_dp middle_dn vdd vss dunmerge_comp
 xouter_high top2p top2n cmpclk high_dp high_dn vdd vss dunmerge_comparator
 
 * logic's pins and wire on every rail
-clow_dp low_dp vss 50f
-clow_dn low_dn vss 50f
-cmiddle_dp middle_dp vss 50f
-cmiddle_dn middle_dn vss 50f
-chigh_dp high_dp vss 50f
-chigh_dn high_dn vss 50f
+* Routed loads of the logic's pins and wire (stock flow) and 10 fF between the blocks
+clow_dp low_dp vss 42f
+clow_dn low_dn vss 59f
+cmiddle_dp middle_dp vss 66f
+cmiddle_dn middle_dn vss 55f
+chigh_dp high_dp vss 68f
+chigh_dn high_dn vss 31f
 
 * wire loads of the converter netlist and the logic's clock pin
 clclk lclk vss 5f

@@ -48,12 +48,13 @@ xmid vop1 von2 vop2 von1 clk midp midn vdd vss dunmerge_comparator_mid
 xhigh vop2 von2 clk highp highn vdd vss dunmerge_comparator
 
 * logic's pins and wire on every rail
-clowp lowp vss 50f
-clown lown vss 50f
-cmidp midp vss 50f
-cmidn midn vss 50f
-chighp highp vss 50f
-chighn highn vss 50f
+* Routed loads of the logic's pins and wire (stock flow) and 10 fF between the blocks
+clowp lowp vss 42f
+clown lown vss 59f
+cmidp midp vss 66f
+cmidn midn vss 55f
+chighp highp vss 68f
+chighn highn vss 31f
 .ends trio
 
 * supply and clock

@@ -32,15 +32,6 @@ xdone_pa done_m1 waiting0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.365
 xdone_pb done_m2 waiting1 done_m1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 xdone_pc done waiting2 done_m2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 
-* stop delayed past the logic's set time
-* A decision register closes its loop only while its rail and cmpclk are both high, which takes
-* it 0.45 ns at ss_100C_1v60. The stop latch alone let cmpclk fall 0.40 ns after the last rail
-* at ff_hot, so the long-channel edges of this pair hold it back by about 0.2 ns to 0.3 ns.
-xdone_delay_n done_bar done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ l=0.5 delays the rising done
-xdone_delay_p done_bar done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xdone_late_n done_late done_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xdone_late_p done_late done_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ l=0.5, the same again
-
 * stop latch, set by done and cleared while the clock is low
 * Once every comparator has decided, the comparators reset at once instead of at the clock's
 * falling edge. A latched comparator holds its input pair's channel charge, and releasing it
@@ -52,9 +43,9 @@ xstop_na stop lclk_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 a
 xstop_nb stop stop_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xstop_pa stop_m lclk_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xstop_pb stop stop_bar stop_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xstopb_na stop_bar done_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xstopb_na stop_bar done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xstopb_nb stop_bar stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xstopb_pa stopb_m done_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xstopb_pa stopb_m done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xstopb_pb stop_bar stop stopb_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * comparator clock, gated by hold and the stop latch

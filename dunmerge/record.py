@@ -94,6 +94,42 @@ def preshift_gap_ps(folder):
     return float(np.min(move - off) * 1e12), float(np.mean(off - start) * 1e9)
 
 
+def frame_timing(folder):
+    """Return the pre-shift's margin to cycle 1 and the vref droop at each comparison.
+
+    Each row of adc_timing.txt holds a frame, its three comparator-clock rises, the vref
+    droop at each and the time at which each DAC's pre-shift came within a quarter LSB of
+    its value at cycle 1's rise.
+    """
+    table = spectrum.read_table(os.path.join(folder, "adc_timing.txt"), 9)
+    frames = table[:, 0].astype(int)
+    wanted = np.arange(WARM_UP_FRAMES, WARM_UP_FRAMES + RECORD_FRAMES)
+    if len(frames) != RECORD_FRAMES or np.any(np.sort(frames) != wanted):
+        raise ValueError("adc_timing.txt does not hold each recorded frame once")
+    start = frames * FRAME_S
+    rises = table[:, 1:4]
+    droops = table[:, 4:7]
+    settled = table[:, 7:9]
+
+    # Check each comparison in its own period and each settling before cycle 1
+    for cycle in range(3):
+        offset = rises[:, cycle] - start
+        if np.any(offset < (2 * cycle + 3.5) * FRAME_S / 10) or \
+                np.any(offset > (2 * cycle + 4.5) * FRAME_S / 10):
+            raise ValueError(f"cycle {cycle + 1}'s comparison is missing or out of its period")
+    if np.any(settled <= start[:, None]) or np.any(settled >= rises[:, :1]):
+        raise ValueError("a pre-shift did not settle before cycle 1's comparison")
+    if not np.all(np.isfinite(droops)) or np.any(np.abs(droops) > 0.5):
+        raise ValueError("a vref droop is missing or beyond 0.5 V")
+
+    margin = rises[:, :1] - settled
+    figures = {"preshift_margin_ns": float(np.min(margin) * 1e9),
+               "vref_droop_mv": float(np.max(droops) * 1e3)}
+    for cycle in range(3):
+        figures[f"vref_droop_c{cycle + 1}_mv"] = float(np.max(droops[:, cycle]) * 1e3)
+    return figures
+
+
 def figures(folder, vdd):
     """Return every figure of one adc run."""
     gap, sample_time = preshift_gap_ps(folder)
@@ -107,4 +143,5 @@ def figures(folder, vdd):
         **{f"power_{name}_mw": value for name, value in power_split_mw(folder).items()},
         "preshift_gap_ps": gap,
         "sample_time_ns": sample_time,
+        **frame_timing(folder),
     }

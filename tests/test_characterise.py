@@ -236,7 +236,7 @@ def test_offset_decks_hold_their_own_copies(tmp_path):
     assert lines.index(".param mc_mm_switch=1") > lines.index(f".include {header}")
     assert not any(" m=" in line for line in lines if line.startswith("x"))
     assert sorted({kind for kind, _ in names.values()}) == ["high", "low", "mid1"]
-    assert sum(line.startswith("print @m.xmid") for line in lines) == 40 * 22
+    assert sum(line.startswith("print @m.xmid") for line in lines) == 40 * 30
     middle, names = characterise.offset_deck(settings, middle_only=True, mismatch=False)
     assert ".param mc_mm_switch=0" in middle.splitlines()
     assert sorted({kind for kind, _ in names.values()}) == ["mid2", "mid3"]

@@ -14,13 +14,14 @@ rinput_p input_p vinp 50
 vinput_n input_n 0 sin({vcm} {-amplitude/2} {fin} 0 0 0)
 rinput_n input_n vinn 50
 
-* clock and the logic's track line into the converter's own buffers
-* The track line falls with the logic's delay after the falling edge of period 2 and
-* rises after the falling edge of period 5. No comparator decides, so the rails stay low.
+* clock and the logic's track window into the converter's own buffers
+* The window opens a period ahead of the samplers: it falls with the logic's delay after
+* the falling edge of period 1 and rises after the falling edge of period 4, and the
+* buffers retime it on the next falling edge. No comparator decides, so the rails stay low.
 .param period=5n logic=0.81n
 vclock clock 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 rclock clock clk 50
-vtrack track_in 0 pulse({vdd} 0 {open+logic} {edge} {edge} {close-open-edge} {frame})
+vtrack track_in 0 pulse({vdd} 0 {open-period+logic} {edge} {edge} {close-open-edge} {frame})
 rtrack track_in track 50
 vlow low 0 0
 xbuffers clk track low low low low low low low low low low low low low lclk cmpclk
@@ -37,7 +38,7 @@ cother_n other_n vcm {c_dac + c_fixed}
 * wire loads of the converter netlist
 cwire_trk trk 0 40f
 cwire_trkb trkb 0 40f
-cwire_cmpclk cmpclk 0 20f
+cwire_cmpclk cmpclk 0 30f
 cwire_hold hold 0 40f
 cwire_lclk lclk 0 5f
 cpin_out out0 0 50f
@@ -56,17 +57,18 @@ vother other_in 0 {vcm}
 rother other_in other 50
 xouter topp topn 0 outer_p outer_n vdd 0 dunmerge_comparator
 xmiddle other topn topp other 0 middle_p middle_n vdd 0 dunmerge_comparator_mid
-cload_outer_p outer_p 0 10f
-cload_outer_n outer_n 0 10f
-cload_middle_p middle_p 0 10f
-cload_middle_n middle_n 0 10f
+* rails' logic pins and wire
+cload_outer_p outer_p 0 50f
+cload_outer_n outer_n 0 50f
+cload_middle_p middle_p 0 50f
+cload_middle_n middle_n 0 50f
 
 .control
 set num_threads=1
 save topp topn trk
 tran 50p 1650n
 
-* held differential plate 1.5 ns after the samplers open, recorded frames
+* held differential plate at cycle 1's comparison, recorded frames
 let frame = 2
 while frame < 66
   let at = frame*25n + 10.3n
