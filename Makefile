@@ -56,9 +56,11 @@ timing:
 flow: venv
 	PYTHON=$(PYTHON) rtl/flow.sh $(abspath $(BUILD))/flow
 
-# Draw the DAC layout
+# Draw the DAC layout, extract it and merge the extraction's MOS fingers
 gds: venv
 	$(PYTHON) layout/dunmerge_cdac.py
+	signoff extract signoff/cdac.toml dunmerge_cdac
+	$(PYTHON) -m dunmerge.merge_fingers build/extracted/dunmerge_cdac.spice build/extracted/dunmerge_cdac_merged.spice
 
 # Run the converter at typical
 adc: venv logic gds

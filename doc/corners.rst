@@ -230,3 +230,60 @@ waves on 8 cores, which puts CI over its aim of 30 minutes; ``signoff/pending`` 
 this. The extracted DAC splits every transistor finger into its own device, 429
 against the schematic's 132, which makes each record about 2.5 times as long as on
 the schematic.
+
+The converter benches now simulate the DAC from its extraction with the split
+fingers merged back. ``make gds`` extracts the drawn DAC with ``signoff extract
+signoff/cdac.toml dunmerge_cdac`` and then runs ``python -m dunmerge.merge_fingers``,
+which writes ``build/extracted/dunmerge_cdac_merged.spice``. Fingers of one model with
+the same gate, bulk, length and finger width, and the same pair of drain and source
+nets in either order, become one device with nf fingers, w for all fingers together
+and the junction areas and perimeters summed by net. MIM units, parasitic capacitors
+and every other line are kept as extracted. The 541 fingers of the present extraction
+become 284 devices, the same sizes as the schematic's, and all 2.61 pF of parasitic
+capacitance stays. The DAC's ``extracted`` key in ``signoff/dunmerge.toml`` points at
+this netlist, while ``signoff/cdac.toml`` still signs off the DAC on Magic's own
+extraction.
+
+The kit's nfet_01v8 and pfet_01v8 take w as the width of all nf fingers together,
+as the schematic does. With 1.7 V on gate and drain at 85 C, one device of nf=3 and
+w=11.385 at tt carries the same current as three fingers of 3.795, and nf=3 with
+w=3.795 carries a third of it. At ss the merged device carries about 0.3% more
+current than its fingers, because the threshold shift of the continuous models has
+terms in w that see the whole width.
+
+Both netlists were run side by side on the same tree, with other simulations on the
+machine, using ``signoff sim signoff/dunmerge.toml adc --corner tt --samples 0`` and
+``signoff sim signoff/dunmerge.toml dac_settle --corner ss_hot``, and again from a
+copy of the configuration without the key. Every figure agrees within 0.1%, and the
+66 codes of the two records are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Magic's extraction
+     - Merged fingers
+   * - settle_ns, dac_settle at ss_hot
+     - 1.4339 ns
+     - 1.4337 ns
+   * - sndr_db, adc at tt
+     - 37.16 dB
+     - 37.16 dB
+   * - power_mw, adc at tt
+     - 1.237 mW
+     - 1.237 mW
+   * - preshift_margin_ns, adc at tt
+     - 1.32 ns
+     - 1.32 ns
+   * - vref_droop_mv, adc at tt
+     - 7.939 mV
+     - 7.944 mV
+   * - Analysis time, adc at tt
+     - 1114.8 s CPU
+     - 650.5 s CPU
+   * - Analysis time, dac_settle at ss_hot
+     - 33.1 s CPU
+     - 14.2 s CPU
+
+A converter record on the merged netlist takes about 650 s on one thread at tt, 1.7
+times faster than on Magic's, which is still over the 450 s aimed at for each record.

@@ -522,3 +522,119 @@ crossings targets now depend on the layout, the model has a ``make model`` targe
 and ``tests/test_make_targets.py`` dry-runs every make command of the README in an
 empty build folder and checks that each builds the Python packages, the logic and the
 layout that it needs.
+
+Logic lines loaded with the drivers' whole decode
+-------------------------------------------------
+
+Each line of a pre-shift group drove 80 fF of decode gate in its DAC driver, and about
+29 fF of the driver's drawn wiring, while the logic's flow loaded every line with 15 fF
+and the converter benches drove the lines from ideal bridges. From the slow Liberty
+tables the logic's output gates would have taken 0.7 ns to 0.8 ns into that load. Every
+line now enters its driver through two inverters of its own, so the line sees 12.4 fF
+of gate and 6 fF to 7 fF of the driver's wiring. In the 8-unit drivers the vref gate
+takes the other line from its first inverter, which its hold input makes safe, and that
+saves the two stages that the input stage added on the slowest path. The DAC's step
+settles in 0.654 ns at ss_hot (cdac.toml run, extracted), against 0.747 ns before and
+0.783 ns with the input stage alone.
+
+Comparator rails slowed by their routed load
+--------------------------------------------
+
+Each rail drives 13 to 15 pins of the logic. Routed, a rail carries 20 fF to 57 fF in
+the logic (stock flow) and about 10 fF between the blocks, where the benches had 10 fF.
+With the comparators' 1/2 µm output inverters and 50 fF on every rail the middle
+comparator took 1.316 ns at ss_cold (comparator_delay, schematic). The first output
+inverter is kept, so the latch sees the same load and the offsets stay, and two stages
+follow it up to a 2/8 µm inverter on the rail. comparator_delay with the routed loads
+gives 1.134 ns at ss_cold.
+
+Sampling instant and pre-shift behind the logic's delay
+-------------------------------------------------------
+
+The logic's trk opened the samplers directly, so the sampling edge came 0.77 ns after
+the clock's falling edge in the co-simulation, and up to 1.7 ns after it once routed,
+through the clock tree and a flop. At ss_hot the pre-shift then settled only 0.43 ns
+before cycle 1's comparison (dac_settle with the top plates written out). The logic's
+trk is now a track window a period early, and a static master-slave flop in
+dunmerge_buffers retimes it on the clock's falling edge, so the samplers open 340 ps
+to 506 ps after the edge at the clock pin whatever the logic's delay (buffers_timing,
+sample_delay_ps at ff_hot and ss_hot). The pre-shift lines are settled during tracking,
+and hold alone times the pre-shift. The model's sampling bench drove the old late track
+line, which the flop would have retimed a period late, and now drives the early window.
+
+Decision window moved with the clock tree
+-----------------------------------------
+
+The routed logic failed 504 checks of its bench at the slow corner, because clk reached
+each cycle's gate through the clock tree about 1.3 ns late and early decisions were
+lost. Gating each cycle's slot with cmpclk instead fixed the tree's delay but failed 21
+checks of the RTL bench: with no tree the slot moves at the clock's falling edge while
+cmpclk is still high, and cycle 2 took the rails of a comparator that was still
+undecided in cycle 1. Each cycle's window is now its slot taken into a kit latch only
+while cmpclk and all six rails are low. A window therefore changes only after every rail
+has reset and stays fixed while any comparator is active, whatever the clock tree's
+delay. The routed bench passes at the slow corner with this window (flow bench).
+
+Logic bench stepped past the rails' reset
+-----------------------------------------
+
+Once the logic bench took the window edges that buffers_timing measures (cmpclk falls
+up to 433 ps after the clock, and the rails reset up to 590 ps after cmpclk), it failed
+42 undecided-comparator checks. The bench stepped each cycle for 3.2 ns after the
+rising edge, and the rails' reset came as late as 3.55 ns, so the rails stayed high
+into the next cycle in the bench alone. The bench now steps to 4.1 ns.
+
+Comparator clock held back for a set time the window does not need
+------------------------------------------------------------------
+
+While the window was first planned to close when cmpclk falls, the stop latch let
+cmpclk fall 0.40 ns after the last rail at ff_hot, under a decision's 0.45 ns set time,
+and two long-channel inverters on done held it back by 0.2 ns to 0.3 ns. The window
+that the logic now has stays open until the rails reset, so a decision has the rail's
+whole high time, at least 778 ps at ff_hot (buffers_timing). The delay had moved the
+comparators' reset kick to about 0.95 ns after the last rail at ss_hot, after the plates
+had nearly settled, and settling came to 1.430 ns. Without the delay it is 1.149 ns
+(dac_settle at ss_hot, extracted DAC).
+
+Capture window timing
+---------------------
+
+A cycle's decisions are taken while its window is open. The window is the cycle's slot
+held in a kit latch (``dlxtn``) that is transparent only while cmpclk and every rail are
+low, so it is fixed from cmpclk's rise until the last rail has reset. The figures below
+come from the routed logic at both Liberty corners with the 5% derate (flow bench) and
+from buffers_timing at the four analog corners (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - Set time of a decision, rail rise to the keep gate turned
+     - 0.553 ns
+     - 0.177 ns
+   * - Shortest rail high time, rail rise to its reset (analog, ss_cold and ff_hot)
+     - 1.229 ns
+     - 0.778 ns
+   * - Held slack, timed with cmpclk 0.40 ns after the last rail and the rails 0.37 ns
+       after cmpclk, the shortest over every corner
+     - 0.268 ns
+     - 0.102 ns
+   * - Slot change after the clock's falling edge, tree and flop
+     - 1.237 ns
+     - 0.449 ns
+   * - Slot change after cmpclk's latest fall (0.43 ns after the clock)
+     - 0.807 ns
+     - 0.019 ns
+   * - Window ready before the earliest rail of the next cycle
+     - 0.060 ns
+     - 1.878 ns
+
+A decision has the rail's whole high time to set, because the window does not close
+when cmpclk falls. The slot may move before or after cmpclk falls; the window latch
+takes it only once the rails have reset, at least 0.37 ns after cmpclk's fall, so no
+cycle can take another's rails. The tightest margin is the window's readiness at the
+slow corner, 60 ps, which pairs the slow Liberty corner with the earliest rail of a
+large overdrive at ff_hot (0.15 ns after cmpclk's rise at its earliest, 0.2 ns after the
+clock).
