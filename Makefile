@@ -7,7 +7,7 @@ CORNER ?= tt
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts)
 SHIM_DIR := $(abspath $(BUILD))/ngspice-src
 
-.PHONY: all venv logic timing flow gds test adc crossings model sizing clean
+.PHONY: all venv logic timing flow gds extract test adc crossings model sizing clean
 
 all: venv logic
 
@@ -33,6 +33,7 @@ $(SHIM_DIR)/verilator_shim.cpp: $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp
 	grep -q '1ULL << i' $@
 
 # Build the logic for d_cosim
+# The library is moved into place, because copying over it crashes a simulation that has it open.
 # vlnggen names its library after the first .v source, so the SystemVerilog is copied to .v names.
 # The shim's source is checked in the compiler's dependency file, not in the log,
 # because make -s reaches vlnggen's inner make and hides its command lines.
@@ -46,7 +47,7 @@ $(BUILD)/dunmerge_logic_cosim.so: rtl/dunmerge_logic.sv rtl/dunmerge_logic_cosim
 	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module dunmerge_logic_cosim -Wno-fatal dunmerge_logic_cosim.v dunmerge_logic.v > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	grep -qF 'verilator_shim.o: $(SHIM_DIR)/verilator_shim.cpp' $(BUILD)/cosim/dunmerge_logic_cosim_obj_dir/verilator_shim.d || (echo "vlnggen did not compile the patched shim"; exit 1)
 	test -f $(BUILD)/cosim/dunmerge_logic_cosim.so || (cat $(BUILD)/cosim/vlnggen.log; exit 1)
-	cp $(BUILD)/cosim/dunmerge_logic_cosim.so $@
+	cp $(BUILD)/cosim/dunmerge_logic_cosim.so $@.new && mv $@.new $@
 
 # Time the logic's rail-to-line path at the slow Liberty corner
 timing:
@@ -56,26 +57,31 @@ timing:
 flow: venv
 	PYTHON=$(PYTHON) rtl/flow.sh $(abspath $(BUILD))/flow
 
-# Draw the DAC layout, extract it and merge the extraction's MOS fingers
+# Draw the DAC layout
 gds: venv
 	$(PYTHON) layout/dunmerge_cdac.py
+
+# Extract the DAC and merge the extraction's MOS fingers for the converter benches
+# This is apart from gds, because a planted layout fault rebuilds with gds and must
+# reach LVS, which the extraction's own match would stop first.
+extract: gds
 	signoff extract signoff/cdac.toml dunmerge_cdac
 	$(PYTHON) -m dunmerge.merge_fingers build/extracted/dunmerge_cdac.spice build/extracted/dunmerge_cdac_merged.spice
 
 # Run the converter at typical
-adc: venv logic gds
+adc: venv logic extract
 	$(PYTHON) -m dunmerge.adc_run --corner $(CORNER)
 
 # Run the block benches at the crossings of the ranges
-crossings: venv logic gds
+crossings: venv logic extract
 	$(PYTHON) -m dunmerge.crossings
 
 # Run the Python model at one corner, without mismatch samples of the benches
-model: venv gds
+model: venv extract
 	signoff sim signoff/dunmerge.toml model --corner $(CORNER) --samples 0
 
 # Run the tests and the sign-off
-test: venv logic gds
+test: venv logic extract
 	$(PYTHON) -m pytest -q -rA tests
 	signoff run signoff/dunmerge.toml
 	signoff run signoff/cdac.toml

@@ -9,11 +9,12 @@ GROUPS = [("ma", 8, True), ("mb", 8, True), ("y", 8, False), ("x", 4, False),
           ("p", 2, False), ("q1", 1, False), ("q2", 2, False), ("r", 4, False)]
 
 # driver classes by group size for a 2 um unit: switch widths, then decode gate widths (NMOS, PMOS)
-# The 8-unit class has decode gates twice its first cut, because 20 to 30 fF of drawn wiring on
-# each decode node of Ma and Mb took the extracted step to 0.80 ns at ss_hot (0.75 ns now).
+# The 8-unit class has decode gates 1.5 times its first cut, because 20 to 30 fF of drawn wiring
+# on each decode node of Ma and Mb took the extracted step to 0.80 ns at ss_hot. Twice the first
+# cut gave 0.654 ns with the line input stages and 1.5 times gives 0.660 ns, for 50 uW less at tt.
 BASE_SIZES = {
-    8: dict(wref=9.0, wss=3.0, wcm_n=10.5, wcm_p=3.6, nand_n=2.6, nand_p=2.2, n3_n=5.2, n3_p=2.6,
-            nor_n=1.6, nor_p=6.4, oai_n=5.2, oai_p=5.2, inv_n=2.2, inv_p=4.4),
+    8: dict(wref=9.0, wss=3.0, wcm_n=10.5, wcm_p=3.6, nand_n=1.95, nand_p=1.65, n3_n=3.9,
+            n3_p=1.95, nor_n=1.2, nor_p=4.8, oai_n=3.9, oai_p=3.9, inv_n=1.65, inv_p=3.3),
     4: dict(wref=4.5, wss=1.5, wcm_n=5.3, wcm_p=1.8, nand_n=0.8, nand_p=0.65, n3_n=1.3, n3_p=0.8,
             nor_n=0.55, nor_p=1.6, oai_n=1.3, oai_p=1.3, inv_n=0.55, inv_p=1.1),
     2: dict(wref=2.25, wss=0.75, wcm_n=2.7, wcm_p=0.9, nand_n=0.55, nand_p=0.55, n3_n=0.8,

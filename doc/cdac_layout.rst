@@ -30,8 +30,8 @@ each line's track is only a few contacts long. The bottom plates rise on met3 to
 the left of the drivers, and vss, vdd, vref, vcm and hold run on met2 to their
 right.
 
-The block is 127 µm by 234 µm, and signoff gives its area as 29,713 µm² from the
-run of ``signoff run signoff/cdac.toml``.
+Signoff gives the block's area as 28,942 µm² from the run of ``signoff run
+signoff/cdac.toml``.
 
 Driver input stages
 -------------------
@@ -327,8 +327,9 @@ line, because the 1-unit driver needs about 1.3 ns at ss_hot to bring its plates
 within a percent. The extracted netlist carries no wire resistance, so
 the settling figure leaves out the straps' resistance.
 
-A run of ``signoff run signoff/cdac.toml`` with the input stages ended SIGNOFF
-PASS. It gave 0.654 ns at ss_hot on the extracted layout. ``signoff sim
+A run of ``signoff run signoff/cdac.toml`` with the input stages and the 8-unit
+decode at 1.5 times its first cut ended SIGNOFF PASS. It gave 0.660 ns at ss_hot on
+the extracted layout. ``signoff sim
 signoff/cdac.toml cdac_step --corner CORNER`` on the extracted layout gave:
 
 .. list-table::
@@ -338,10 +339,10 @@ signoff/cdac.toml cdac_step --corner CORNER`` on the extracted layout gave:
      - settle_ns
      - lsb_mv
    * - tt
-     - 0.596 ns
+     - 0.592 ns
      - 32.7 mV
    * - ss_hot
-     - 0.654 ns
+     - 0.660 ns
      - 33.7 mV
    * - ff_hot
      - 0.475 ns

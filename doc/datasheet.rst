@@ -70,13 +70,21 @@ A frame is five clock periods (25 ns). Times count from the rising edge of perio
    * - Time in frame
      - Event
    * - 22.5 ns of the previous frame
-     - The cycle registers clear, every bottom plate goes to vcm and the samplers track.
+     - The samplers track from this falling edge, the cycle registers clear and every
+       bottom plate goes to vcm.
    * - 7.5 ns (falling edge of period 2)
-     - The samplers open. Once both sampler gates are off, ``hold`` rises and lets the
-       pre-shift move DAC1 up and DAC2 down by 16 LSB.
+     - The samplers open on this clock edge, 340 ps (ff_hot) to 506 ps (ss_hot) after it
+       at the ``clk`` pin, whatever the logic's delay (buffers_timing, schematic). The
+       logic sets the track window a period earlier, and a flop in the buffers retimes
+       it on the edge. Once both sampler gates are off, ``hold`` rises and lets the
+       pre-shift move DAC1 up and DAC2 down by 16 LSB, which settles at least 0.5 ns
+       before cycle 1's comparison (row preshift_margin).
    * - 10, 15 and 20 ns (rising edges of periods 3 to 5)
      - The comparators decide cycles 1, 2 and 3. Each decision moves its DAC groups at
-       once, and the comparators reset themselves once all three have decided.
+       once, and the comparators reset themselves once all three have decided. The
+       logic takes a cycle's decisions in a window that moves to the next cycle only
+       while cmpclk and every rail are low, so the clock tree's delay cannot move a
+       decision into another cycle.
    * - 22.5 ns (falling edge of period 5)
      - The counts of cycles 1 and 2 and the raw decisions of cycle 3 are registered.
        ``dvalid`` rises, and ``dout`` settles from the registered bits within the

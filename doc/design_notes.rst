@@ -638,3 +638,20 @@ cycle can take another's rails. The tightest margin is the window's readiness at
 slow corner, 60 ps, which pairs the slow Liberty corner with the earliest rail of a
 large overdrive at ff_hot (0.15 ns after cmpclk's rise at its earliest, 0.2 ns after the
 clock).
+
+Converter power over its limit once its loads were real
+-------------------------------------------------------
+
+With the decode of every DAC driver charged from the DAC's own supply through the new
+line input stages, the rails at their routed load and the retiming flop, the converter
+drew 1.208 mW at tt against the 1.2 mW limit (adc at tt, merged extraction). A scratch
+copy of that run, with a zero-volt source on each block's supply, split the 1.059 mW
+from vdd into 546 µW for both DACs, 283 µW for the buffers (clock and cmpclk 104 µW,
+track 64 µW, hold 93 µW, output pins 21 µW) and 230 µW for the comparators (95 µW of
+it in their output stages). Vref gave 117 µW and vcm 26 µW. In a driver of the 8-unit
+class one line's decision and the frame's clear cost 0.71 pC, 0.26 pC of it in the line
+input stage, and 0.57 pC with the decode gates at 1.5 times their first cut in place of
+twice (a bench of that one driver at tt). The 8-unit class now has the smaller decode,
+and the converter draws 1.151 mW at tt (adc at tt in a scratch clone), while the DAC's
+step settles in 0.660 ns at ss_hot (cdac.toml run) and the converter's settling stays
+at 1.149 ns (dac_settle at ss_hot).

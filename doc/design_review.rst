@@ -7,7 +7,8 @@ and the test or run that covers it with that run's result. Figures come from the
 run of ``signoff run signoff/dunmerge.toml``, with the DAC simulated from its
 capacitance extraction and every other block from its schematic with estimated
 wire loads, unless the row says otherwise. Case S1 comes from a second review of the plan,
-and cases 10 to 16 and S2 from the review of the first converter below.
+cases 10 to 16 and S2 from the review of the first converter, and cases 17 and 21 to 23
+from the review of the logic interface and of the settling bench's waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +223,53 @@ and say whether they come from the schematic or from the extracted DAC. Runs wit
      - comparator_delay at ss_cold.
      - 1.21 ns with the old clock and 1.22 ns with the converter's own, before the
        latch changes (schematic).
+   * - 17
+     - Each pre-shift line drove about 0.1 pF of driver gate and each plain line about
+       45 fF, while the flow loaded every line with 15 fF and the benches drove them
+       from ideal bridges. Each rail drove 13 to 15 logic pins against 10 fF in the
+       benches.
+     - high
+     - Every DAC line enters through a two-inverter input stage of its own (12.4 fF of
+       gate). The flow loads each line with its stage, the DAC's wiring and the wire
+       between the blocks (24 fF), and each rail's input edge comes from the
+       comparators' new three-stage output. The converter netlist and the comparator
+       benches load each rail with its routed load and 10 fF of wire, and the output
+       bridges take the routed line transitions.
+     - step_settling in cdac.toml, comparator_delay at ss_cold, the flow's
+       rail-to-line figure, settling at ss_hot.
+     - RESULT_17
+   * - 21
+     - A cycle opened by its slot alone keeps an undecided cycle's rails high after the
+       clock falls, while the slot moves a flop delay later, so the next cycle can take
+       them. The routed bench lost early decisions to the clock tree (504 failures).
+     - high
+     - cmpclk is an input of the logic. Each cycle's window is its slot held in a latch
+       that is transparent only while cmpclk and every rail are low, so a window changes
+       only once every rail has reset. The timing argument is in the design notes,
+       with figures at both Liberty corners.
+     - logic_bench with the window edges that buffers_timing measures, the routed bench
+       in the flow at ss_100C_1v60, the flow's window figures.
+     - RESULT_21
+   * - 22
+     - At ss_hot the pre-shift settled only 0.43 ns before cycle 1's comparison, and
+       the routed trk would be 0.6 ns to 0.9 ns later still.
+     - high
+     - The logic's trk is a track window a period early, and a flop in dunmerge_buffers
+       retimes it on the clock's falling edge, so the sampling edge comes from the
+       clock. Project row preshift_margin, at least 0.5 ns at every corner.
+     - preshift_margin on the adc bench at every corner.
+     - RESULT_22
+   * - 23
+     - vref was 22 mV low at cycle 1's comparison at ss_hot, which moved the outer
+       thresholds of cycle 1 by 0.24 LSB.
+     - high
+     - The earlier pre-shift leaves vref more time to recover. Project row vref_droop,
+       vref below its source at each of the three comparisons, at most 11.7 mV at
+       every corner. The decoupling stays at 20 pF, because at this recovery time a
+       larger one would droop about as much.
+     - vref_droop on the adc bench at every corner, with the droop of each cycle
+       printed.
+     - RESULT_23
 
 Offset spread attempts
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -10,13 +10,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # What each README target must build first in an empty build folder
 LAYOUT = "layout/dunmerge_cdac.py"
+MERGED = "dunmerge.merge_fingers"
 LOGIC = "vlnggen"
 VENV = "-m venv"
 NEEDS = {
-    "adc": (VENV, LOGIC, LAYOUT),
-    "crossings": (VENV, LOGIC, LAYOUT),
-    "test": (VENV, LOGIC, LAYOUT),
-    "model": (VENV, LAYOUT),
+    "adc": (VENV, LOGIC, LAYOUT, MERGED),
+    "crossings": (VENV, LOGIC, LAYOUT, MERGED),
+    "test": (VENV, LOGIC, LAYOUT, MERGED),
+    "model": (VENV, LAYOUT, MERGED),
     "gds": (VENV, LAYOUT),
     "flow": (VENV,),
     "timing": (),

@@ -7,7 +7,10 @@ DACs, pre-shifted by a quarter of full scale in opposite directions, face three
 StrongARM comparators. The middle comparator has two input pairs, one on each DAC,
 and so compares against the interpolated middle level. Each cycle's three
 decisions set registers that drive the bottom-plate switches one-to-one, and the
-DACs move with multi-merged switching, so no capacitor is switched on trial.
+DACs move with multi-merged switching, so no capacitor is switched on trial. The
+samplers open on the clock's own falling edge, and the logic takes each cycle's
+decisions in a window that moves only while the comparator clock and every rail are low,
+so neither the sampling instant nor the capture depends on the logic's clock tree.
 
 ```
  vinp, vinn --> 4 samplers --> top plates --+--> DAC1, pre-shifted up by 16 LSB
@@ -15,9 +18,9 @@ DACs move with multi-merged switching, so no capacitor is switched on trial.
                   | trk, trkb               +--> comparators: low on DAC1, high on DAC2,
  clk --> buffers -+ hold --> pre-shift groups     middle on both (two input pairs)
                   | cmpclk (reset once all three decide) --> comparators
-                  | lclk --> logic (SystemVerilog in d_cosim) <-- rails dp, dn
-                                |--> 16 up/dn lines a DAC --> DAC drivers
-                                +--> trk --> buffers, dout and dvalid --> pin buffers
+                  | lclk, cmpclk --> logic (SystemVerilog in d_cosim) <-- rails dp, dn
+                                |--> 16 up/dn lines a DAC --> input stages, DAC drivers
+                                +--> trk window --> buffers, dout and dvalid --> pin buffers
 ```
 
 ## Results
