@@ -237,7 +237,7 @@ and say whether they come from the schematic or from the extracted DAC. Runs wit
        bridges take the routed line transitions.
      - step_settling in cdac.toml, comparator_delay at ss_cold, the flow's
        rail-to-line figure, settling at ss_hot.
-     - RESULT_17
+     - Step 0.660 ns at ss_hot (cdac.toml, extracted), comparator_delay 1.134 ns at ss_cold, rail-to-line 0.394 ns routed at ss_100C_1v60, settling 1.149 ns at ss_hot (dac_settle, extracted DAC; bench runs, not CI).
    * - 21
      - A cycle opened by its slot alone keeps an undecided cycle's rails high after the
        clock falls, while the slot moves a flop delay later, so the next cycle can take
@@ -249,7 +249,7 @@ and say whether they come from the schematic or from the extracted DAC. Runs wit
        with figures at both Liberty corners.
      - logic_bench with the window edges that buffers_timing measures, the routed bench
        in the flow at ss_100C_1v60, the flow's window figures.
-     - RESULT_21
+     - logic_bench 0 failures and the routed bench 0 failures (flow bench); window figures in the design notes.
    * - 22
      - At ss_hot the pre-shift settled only 0.43 ns before cycle 1's comparison, and
        the routed trk would be 0.6 ns to 0.9 ns later still.
@@ -258,7 +258,7 @@ and say whether they come from the schematic or from the extracted DAC. Runs wit
        retimes it on the clock's falling edge, so the sampling edge comes from the
        clock. Project row preshift_margin, at least 0.5 ns at every corner.
      - preshift_margin on the adc bench at every corner.
-     - RESULT_22
+     - 1.22 ns (ss_hot) to 1.51 ns (ff_hot) in the CI run of commit 94c17ed.
    * - 23
      - vref was 22 mV low at cycle 1's comparison at ss_hot, which moved the outer
        thresholds of cycle 1 by 0.24 LSB.
@@ -269,7 +269,7 @@ and say whether they come from the schematic or from the extracted DAC. Runs wit
        larger one would droop about as much.
      - vref_droop on the adc bench at every corner, with the droop of each cycle
        printed.
-     - RESULT_23
+     - 10.57 mV at ss_hot in cycle 1, the worst, from an adc run at ss_hot; the CI run of commit 94c17ed met the row at every corner.
 
 Offset spread attempts
 ~~~~~~~~~~~~~~~~~~~~~~
