@@ -471,21 +471,17 @@ Not yet met
 
 ``signoff/pending`` lists every open item, and CI prints it. At this release:
 
-- The routed logic's setup slack is -0.089 ns at ss_100C_1v60 with the 5% derate (best
-  -0.002 ns), on cycle 3's count from its register to ``dout[0]``. Five attempts are
-  recorded there.
-- The logic bench on the routed netlist with its slow-corner delays fails 504 of its
-  checks, because the clock tree brings clk to each cycle's gate about 1.3 ns after it
-  rises, after early decisions' rails have reset. The co-simulated converter, whose
-  logic opens each cycle with no tree, does not show this.
-- The routed rail-to-line path is over the 0.5 ns logic budget of the architecture.
+- The CI run of commit 94c17ed (clean clone, 1718 s) missed sndr at ff_hot (31.66 dB,
+  one frame 3.8 LSB off), sndr_mismatch in tt sample 4 (31.26 dB) and model_agreement
+  at ff_hot (6.27 dB), all with the DAC extracted. The RTL replayed on that run's rails
+  gives the same codes. In sample 4 a middle comparator held both rails high for
+  0.8 ns, which a delay on the comparators' early reset removes at a cost in settling;
+  the cause at ff_hot is not found.
 - At ff, 85 C and 1.7 V (a crossing of the ranges, outside CI) a held top plate at 1 dB
   over-range leaks through the sampler's PMOS by 29.5 mV, against LSB/8. Three attempts
   are recorded.
 - The 64-point ideal floor at the testbench's amplitude is 36.35 dB at its worst offset,
   under the 36.5 dB that the linearity budget assumed (a listed test case).
-- CI took 1862 s, over its aim of 30 minutes, because twelve runs of the full converter
-  record with the extracted DAC (about 800 s each) make two waves on 8 cores.
 
 DAC layout
 ----------

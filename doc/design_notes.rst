@@ -655,3 +655,14 @@ twice (a bench of that one driver at tt). The 8-unit class now has the smaller d
 and the converter draws 1.151 mW at tt (adc at tt in a scratch clone), while the DAC's
 step settles in 0.660 ns at ss_hot (cdac.toml run) and the converter's settling stays
 at 1.149 ns (dac_settle at ss_hot).
+
+Sparkle codes at ff_hot and in one mismatch sample
+--------------------------------------------------
+
+The CI run of commit 94c17ed missed sndr at ff_hot (31.66 dB) and in mismatch sample 4
+at tt (31.26 dB), each from one or two frames 2 to 4 LSB off. The RTL in Icarus, driven
+by that run's own rails and clocks, gives the same 64 codes, so the lines follow the
+decisions and the fault is in the analog decisions. In sample 4 the first bad frame has
+the middle comparator with both rails high for 0.8 ns in cycle 2. Putting back the delay
+on done brings sample 4 to 35.96 dB but takes settling at ss_hot to 1.43 ns, and ff_hot
+stays at 31.66 dB with it (scratch runs of the CI decks). The cause at ff_hot is open.
