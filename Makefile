@@ -23,14 +23,19 @@ $(VENV)/installed: requirements.txt
 
 # Patch a copy of d_cosim's Verilator shim
 # The installed shim tests output bits with (1 << i), an int, so bits from 32 up read
-# bits 0 to 7 again. The logic's output vector is 40 bits wide, so the copy uses 1ULL.
+# bits 0 to 7 again, and the logic's output vector is 40 bits wide. It also reports each
+# input's output changes at once, while d_cosim writes the changes of every input in one
+# SPICE timestep separately and keeps only the last write, which lost a DAC line at ff_hot.
+# The patch holds the changes to the next step that follows no input.
 # The copy stays in this checkout's build folder, because a shared one is removed by
-# one checkout's build while another compiles from it.
-$(SHIM_DIR)/verilator_shim.cpp: $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp
+# one checkout's build while another compiles from it. ngspice lowers the case of a
+# sourcepath, so a checkout path with capitals fails the logic target's shim check.
+$(SHIM_DIR)/verilator_shim.cpp: $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp rtl/verilator_shim.patch
 	rm -rf $(SHIM_DIR) && mkdir -p $(SHIM_DIR)
 	cp -r $(NGSPICE_SCRIPTS)/src/. $(SHIM_DIR)/
-	sed -i 's/(1 << /(1ULL << /g' $@
+	patch -s -p1 -d $(SHIM_DIR) -i $(abspath rtl/verilator_shim.patch)
 	grep -q '1ULL << i' $@
+	grep -q 'input_since_step' $@
 
 # Build the logic for d_cosim
 # The library is moved into place, because copying over it crashes a simulation that has it open.

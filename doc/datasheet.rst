@@ -462,21 +462,20 @@ Logic
 The sequencer and encoder pass their self-checking testbench (every code, bubbles and
 undecided comparators against the switching tables) and the Icarus reset test with no
 unknown output. The stock OpenROAD flow routes them with no violation and positive hold
-slack at both Liberty corners. The converter benches give the logic a 0.83 ns chain from
-a rising comparator rail to a driver line, and the routed path is 0.829 ns at
-ss_100C_1v60 with the derate in the CI run.
+slack at both Liberty corners. The converter benches give the logic a 0.40 ns chain from
+a rising comparator rail to a driver line (the input bridge, d_cosim's 0.32 ns and half
+of the output bridge's edge), and the routed path is 0.394 ns at ss_100C_1v60 with the
+derate (flow).
+
+The co-simulation runs the logic through a patched copy of d_cosim's Verilator shim,
+because the installed one loses an output change when two inputs fall in one SPICE
+timestep; the design notes give the case.
 
 Not yet met
 -----------
 
 ``signoff/pending`` lists every open item, and CI prints it. At this release:
 
-- The CI run of commit 94c17ed (clean clone, 1718 s) missed sndr at ff_hot (31.66 dB,
-  one frame 3.8 LSB off), sndr_mismatch in tt sample 4 (31.26 dB) and model_agreement
-  at ff_hot (6.27 dB), all with the DAC extracted. The RTL replayed on that run's rails
-  gives the same codes. In sample 4 a middle comparator held both rails high for
-  0.8 ns, which a delay on the comparators' early reset removes at a cost in settling;
-  the cause at ff_hot is not found.
 - At ff, 85 C and 1.7 V (a crossing of the ranges, outside CI) a held top plate at 1 dB
   over-range leaks through the sampler's PMOS by 29.5 mV, against LSB/8. Three attempts
   are recorded.

@@ -656,13 +656,29 @@ and the converter draws 1.151 mW at tt (adc at tt in a scratch clone), while the
 step settles in 0.660 ns at ss_hot (cdac.toml run) and the converter's settling stays
 at 1.149 ns (dac_settle at ss_hot).
 
-Sparkle codes at ff_hot and in one mismatch sample
---------------------------------------------------
+Sparkle codes from DAC lines lost in the co-simulation
+------------------------------------------------------
 
 The CI run of commit 94c17ed missed sndr at ff_hot (31.66 dB) and in mismatch sample 4
-at tt (31.26 dB), each from one or two frames 2 to 4 LSB off. The RTL in Icarus, driven
-by that run's own rails and clocks, gives the same 64 codes, so the lines follow the
-decisions and the fault is in the analog decisions. In sample 4 the first bad frame has
-the middle comparator with both rails high for 0.8 ns in cycle 2. Putting back the delay
-on done brings sample 4 to 35.96 dB but takes settling at ss_hot to 1.43 ns, and ff_hot
-stays at 31.66 dB with it (scratch runs of the CI decks). The cause at ff_hot is open.
+at tt (31.26 dB), each from one or two frames 2 to 4 LSB off. At ff_hot the bad frame's
+cycle 1 decided low, middle and high as hi, lo and lo, and DAC2's X line (up2_4) never
+rose, so DAC2 stood 4 LSB short in cycle 2 and the high comparator decided lo on an
+input 3 LSB above its threshold. A copy of d_cosim's Verilator shim that printed every
+input and output change showed that the logic set the line 8 ps before it set DAC1's X
+line, from the high and low comparators' rails. d_cosim replays every input of one SPICE
+timestep in one call and writes each input's outputs separately, and each write marks
+the outputs that it leaves alone as unchanged, so the first write is dropped. In the
+first 1100 ns at ff_hot the shim's copy reported 685 changes on the lines that the deck
+saves, and this was the one lost.
+
+An Icarus replay of the run's rails had given the same codes, which first pointed at the
+comparators, but the rails of cycle 2 already carried the lost line's error.
+
+The project's shim patch now holds the output changes until a step that follows no
+input, where d_cosim makes one call, and reports them together, timed from the last
+change. A printing copy of the patched shim held changes for at most 39 ps in the first
+1100 ns at ff_hot, and the shim stops the simulation with an error if it ever passes 150
+ps, under the logic's 320 ps delay. The shim test (tests/test_cosim_shim.py) builds a
+two-bit pass-through and shows the installed shim losing the first of two inputs 3 ps
+apart and the patched one passing both. With the patch, adc at ff_hot gives 38.38 dB
+(signoff sim, schematic blocks with the merged extracted DAC).

@@ -80,7 +80,10 @@ The project needs these tools on the machine:
 
 - `signoff`, the project's sign-off command. A run is signed off only when its last
   line is SIGNOFF PASS.
-- ngspice 45 with XSPICE, d_cosim and its vlnggen script, and Verilator.
+- ngspice 45 with XSPICE, d_cosim and its vlnggen script, and Verilator. `make logic`
+  builds against a patched copy of d_cosim's Verilator shim, and ngspice lowers the case
+  of that copy's path, so keep the checkout's path in lower case.
+- patch, for that copy.
 - Icarus Verilog, for the logic tests.
 - Magic, Netgen and KLayout, which `signoff` runs for DRC, LVS and extraction.
 - Yosys and OpenROAD with OpenSTA, for `make timing`.
@@ -127,7 +130,7 @@ and `signoff run signoff/cdac.toml`. CI runs
 |---|---|
 | blocks/ | one SPICE subcircuit a block, the DAC's generator, and the converter netlist dunmerge.spice |
 | layout/ | the gdstk script that draws the DAC |
-| rtl/ | sequencer, cycle registers and encoder in SystemVerilog, the d_cosim wrapper, the timing script and the stock-flow script with its constraints |
+| rtl/ | sequencer, cycle registers and encoder in SystemVerilog, the d_cosim wrapper, the patch to d_cosim's Verilator shim, the timing script and the stock-flow script with its constraints |
 | benches/ | ngspice testbenches, the adc post script, and the model's block decks in benches/model/ |
 | sizing/ | gm/ID, delay and switch sweeps of the PDK, and their tables |
 | dunmerge/ | Python: the converter model and its block characterisation, the model check, spectrum and power, switching tables, record figures, the logic bench, reset test and flow report |
