@@ -157,13 +157,13 @@ ss_cold and ff_hot with ``signoff sim signoff/dunmerge.toml comparator_offset
 CPU time in CI
 --------------
 
-The table counts every run in one CI run of ``.ci/run`` on a clean clone with 8
-cores (23 December 2026), which took 1862 s in all. Deck runs give ngspice's
-analysis time on one thread and command benches their wall time, from ``python -m
-dunmerge.bench_times build/signoff``. The model bench runs two ngspice processes at a
-time while it characterises its blocks, and model_check runs its transistor record
-after that. DRC, LVS and extraction give the time of signoff's check, as signoff
-printed it.
+The table counts every run in one CI run of ``.ci/run`` on a clean clone of commit
+11fb7c9 with 8 cores (23 December 2026), which took 1760 s in all. Deck runs give
+ngspice's analysis time on one thread and command benches their wall time, from
+``python -m dunmerge.bench_times build/signoff``. The model bench runs two ngspice
+processes at a time while it characterises its blocks, and model_check runs its
+transistor record after that. DRC, LVS and extraction give the time of signoff's
+check, as signoff printed it.
 
 .. list-table::
    :header-rows: 1
@@ -172,67 +172,70 @@ printed it.
      - Runs
      - Each
      - Minutes
-   * - adc, four corners, extracted DAC
+   * - adc, four corners, merged extracted DAC
      - 4
-     - 781 s to 815 s CPU
-     - 52.8 CPU
-   * - adc, four mismatch samples at tt, extracted DAC
+     - 577 s to 670 s CPU
+     - 42.2 CPU
+   * - adc, four mismatch samples at tt, merged extracted DAC
      - 4
-     - 635 s to 648 s CPU
-     - 42.9 CPU
+     - 511 s to 526 s CPU
+     - 34.7 CPU
    * - model_check, four corners (its own transistor record and the model)
      - 4
-     - 792 s to 875 s wall
-     - 54.5 wall
+     - 704 s to 763 s wall
+     - 49.2 wall
    * - model, four corners
      - 4
-     - 186 s to 199 s wall
-     - 12.7 wall
+     - 270 s to 294 s wall
+     - 18.8 wall
    * - model under the middle pair width fault
      - 4
-     - 113 s to 134 s wall
-     - 8.1 wall
+     - 212 s to 232 s wall
+     - 14.8 wall
    * - flow (stock flow and routed logic bench)
      - 1
-     - 119 s wall
-     - 2.0 wall
+     - 104 s wall
+     - 1.7 wall
    * - comparator_offset, 40 samples at tt
      - 40
-     - 3.3 s to 4.2 s CPU
-     - 2.3 CPU
+     - 4.6 s to 4.8 s CPU
+     - 3.1 CPU
+   * - buffers_timing, four corners
+     - 4
+     - 27.4 s to 28.5 s CPU
+     - 1.9 CPU
    * - comparator_delay at ss_cold, and under the tail-length fault
      - 2
-     - 39.0 s and 45.9 s CPU
-     - 1.4 CPU
-   * - dac_settle at ss_hot, extracted DAC
+     - 40.5 s and 47.7 s CPU
+     - 1.5 CPU
+   * - dac_settle at ss_hot, merged extracted DAC
      - 1
-     - 29.8 s CPU
-     - 0.5 CPU
+     - 17.1 s CPU
+     - 0.3 CPU
    * - cdac_step at ss_hot, in signoff/cdac.toml
      - 1
-     - 13.1 s CPU
-     - 0.2 CPU
+     - 21.2 s CPU
+     - 0.4 CPU
    * - sampler_hold, four corners
      - 4
-     - 1.6 s to 1.9 s CPU
-     - 0.1 CPU
+     - 2.2 s to 2.3 s CPU
+     - 0.2 CPU
    * - logic_bench (and under the encoder fault), logic_reset, model_energy
      - 4
      - under 1 s wall
      - 0
    * - DRC, LVS and extraction of the DAC, and LVS under the strap fault
      - 4
-     - 1 s to 4 s
-     - 0.1
+     - 2 s to 4 s
+     - 0.2
 
-The twelve runs of the converter record on the extracted DAC dominate. They are two
-waves on 8 cores, which puts CI over its aim of 30 minutes; ``signoff/pending`` lists
-this. The extracted DAC splits every transistor finger into its own device, 429
-against the schematic's 132, which makes each record about 2.5 times as long as on
-the schematic.
+The eight runs of the converter record and model_check's four records dominate; they
+run side by side on 8 cores. The extracted DAC splits every transistor finger into its
+own device, 429 against the schematic's 132, which made each record about 2.5 times as
+long as on the schematic.
 
 The converter benches now simulate the DAC from its extraction with the split
-fingers merged back. ``make gds`` extracts the drawn DAC with ``signoff extract
+fingers merged back. ``make extract`` extracts the drawn DAC with ``signoff extract
 signoff/cdac.toml dunmerge_cdac`` and then runs ``python -m dunmerge.merge_fingers``,
 which writes ``build/extracted/dunmerge_cdac_merged.spice``. Fingers of one model with
 the same gate, bulk, length and finger width, and the same pair of drain and source

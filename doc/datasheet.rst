@@ -21,7 +21,7 @@ Block diagram
                     | trk, trkb               +--> comparators: low on DAC1, high on DAC2,
    clk --> buffers -+ hold --> pre-shift groups     middle on both (two input pairs)
                     | cmpclk (reset once all three decide) --> comparators
-                    | lclk --> logic (SystemVerilog) <-- rails dp, dn
+                    | lclk, cmpclk --> logic (SystemVerilog) <-- rails dp, dn
                                   |--> 16 up/dn lines a DAC --> DAC drivers
                                   +--> trk --> buffers, dout and dvalid --> pin buffers
 
@@ -132,7 +132,7 @@ corners, with Vref at 1.5 V and Vcm at 0.75 V from the system at every one.
 Results
 -------
 
-Every figure below comes from one run of ``.ci/run`` on a clean clone (the CI run of 23 December 2026, which took 1862 s on 8 cores and exited 0). The
+Every figure below comes from one run of ``.ci/run`` on a clean clone (the CI run of commit 11fb7c9 on 23 December 2026, which took 1760 s on 8 cores and exited 0). The
 converter rows simulate every block as transistors and the two DACs from the drawn
 layout's capacitance extraction, with no wire resistance. The comparator and sampler
 rows are on the schematic with estimated wire loads. The model rows come from the
@@ -159,21 +159,21 @@ the row's figure in ``signoff/dunmerge.limits.toml``.
      - From
    * - sndr_tt
      - at least 33 dB
-     - 36.11
+     - 37.16
      - 
      - 
      - 
      - transistors, extracted DAC
    * - sndr
      - at least 33 dB
-     - 36.11
-     - 35.8
-     - 36.3
-     - 38.15
+     - 37.16
+     - 36.07
+     - 36.87
+     - 38.38
      - transistors, extracted DAC
    * - power
      - at most 1.2 mW
-     - 0.9286
+     - 1.151
      - 
      - 
      - 
@@ -181,20 +181,20 @@ the row's figure in ``signoff/dunmerge.limits.toml``.
    * - comparator_delay
      - at most 1.5 ns
      - 
-     - 1.064
+     - 1.134
      - 
      - 
      - schematic
    * - comparator_offset
      - sigma at most 6 mV
-     - 3.1 (sigma of 40 samples)
+     - 3.09 (sigma of 40 samples)
      - 
      - 
      - 
      - schematic
    * - comparator_mid_offset
      - sigma at most 6 mV
-     - 2.95 (sigma of 40 samples)
+     - 2.91 (sigma of 40 samples)
      - 
      - 
      - 
@@ -203,40 +203,40 @@ the row's figure in ``signoff/dunmerge.limits.toml``.
      - at most 1.5 ns
      - 
      - 
-     - 1.413
+     - 1.149
      - 
      - transistors, extracted DAC
    * - dnl
      - at most 0.5 LSB
-     - 0.3312
-     - 0.331
-     - 0.3431
-     - 0.3162
+     - 0.3438
+     - 0.339
+     - 0.3438
+     - 0.3513
      - model
    * - inl
      - at most 0.5 LSB
-     - 0.2853
-     - 0.2792
-     - 0.2883
-     - 0.2688
+     - 0.2756
+     - 0.2729
+     - 0.2724
+     - 0.3088
      - model
    * - model_sndr_mean
      - at least 36 dB (stretch)
-     - 36.62
-     - 35.12
-     - 35.11
-     - 36.81
+     - 37.67
+     - 35.89
+     - 36.52
+     - 37.83
      - model
    * - model_agreement
      - at most 1.5 dB
-     - 0.6507
-     - 0.4876
-     - 0.6769
-     - 1.323
+     - 1.001
+     - 0
+     - 0.2054
+     - 0.4543
      - model and transistors, extracted DAC
    * - model_reference_charge
      - at most 10 %
-     - 3.431
+     - 6.605
      - 
      - 
      - 
@@ -271,28 +271,49 @@ the row's figure in ``signoff/dunmerge.limits.toml``.
      - routed netlist
    * - flow_setup_slack
      - at least 0 ns
-     - -0.089
+     - 0.006
      - 
      - 
      - 
      - routed netlist
    * - flow_hold_slack
      - at least 0 ns
-     - 0.14
+     - 0.216
      - 
      - 
      - 
      - routed netlist
    * - preshift_gap
      - at least 0 ps
-     - 417
-     - 550
-     - 560
-     - 349
+     - 400
+     - 538
+     - 540
+     - 340
      - transistors, extracted DAC
+   * - preshift_margin
+     - at least 0.5 ns
+     - 1.335
+     - 1.159
+     - 1.18
+     - 1.51
+     - transistors, extracted DAC
+   * - vref_droop
+     - at most 11.7 mV
+     - 7.797
+     - 10.63
+     - 10.78
+     - 6.463
+     - transistors, extracted DAC
+   * - hold_margin
+     - at least 0 ps
+     - 249.7
+     - 340.2
+     - 351.5
+     - 205
+     - schematic
    * - sndr_mismatch
      - at least 33 dB
-     - 35.71, worst of 4 samples
+     - 35.98, worst of 4 samples
      - 
      - 
      - 
@@ -306,7 +327,7 @@ the row's figure in ``signoff/dunmerge.limits.toml``.
      - schematic
    * - flow_logic_bench
      - at most 0
-     - 504
+     - 0
      - 
      - 
      - 
@@ -347,21 +368,21 @@ smallest full scale, at ff_hot, so the other corners run below their own full sc
      - Full scale (differential)
      - Model's LSB at the input
    * - tt
-     - 29.98 mV
-     - ±0.959 V
-     - 30.22 mV
+     - 30.21 mV
+     - ±0.967 V
+     - 30.20 mV
    * - ss_cold
-     - 31.73 mV
-     - ±1.015 V
-     - 31.86 mV
+     - 31.74 mV
+     - ±1.016 V
+     - 31.83 mV
    * - ss_hot
-     - 31.31 mV
-     - ±1.002 V
-     - 31.45 mV
+     - 31.42 mV
+     - ±1.005 V
+     - 31.42 mV
    * - ff_hot
-     - 28.17 mV
-     - ±0.901 V
-     - 28.29 mV
+     - 28.10 mV
+     - ±0.899 V
+     - 28.26 mV
 
 The LSB is smaller than the 36.9 mV of the plan because the comparator gates, the
 samplers and the drawn DAC's wiring add capacitance to each top plate, and the
@@ -383,28 +404,28 @@ frames of the adc run.
      - Vcm
      - Total
    * - tt
-     - 0.790 mW
-     - 0.114 mW
-     - 0.025 mW
-     - 0.929 mW
+     - 1.008 mW
+     - 0.117 mW
+     - 0.026 mW
+     - 1.151 mW
    * - ss_cold
-     - 0.693 mW
-     - 0.121 mW
-     - 0.031 mW
-     - 0.845 mW
+     - 0.891 mW
+     - 0.125 mW
+     - 0.035 mW
+     - 1.051 mW
    * - ss_hot
-     - 0.722 mW
-     - 0.122 mW
-     - 0.028 mW
-     - 0.872 mW
+     - 0.922 mW
+     - 0.125 mW
+     - 0.032 mW
+     - 1.079 mW
    * - ff_hot
-     - 0.958 mW
-     - 0.106 mW
-     - 0.023 mW
-     - 1.087 mW
+     - 1.229 mW
+     - 0.111 mW
+     - 0.024 mW
+     - 1.364 mW
 
-Vref gives 1.89 pC a conversion at tt on transistors, and the model counts 1.83 pC
-(model_check bench at tt, 3.4% apart). Less than half of it charges the units
+Vref gives 1.95 pC a conversion at tt on transistors, and the model counts 1.82 pC
+(model_check bench at tt in the CI run, 6.6% apart). Less than half of it charges the units
 themselves; the rest charges the bottom plates' wiring and switch junctions, which the
 model takes as 16.8 fF a unit from a pre-shift simulated at the corner.
 
@@ -412,8 +433,9 @@ Figure of merit
 ---------------
 
 The Walden figure of merit, P / (2^ENOB · fs) with ENOB = (SNDR - 1.76 dB) / 6.02 dB,
-is 419 fJ a conversion step at ss_cold, the corner of lowest SNDR (35.8 dB, 5.65 bits,
-0.845 mW). It is 445 fJ at tt.
+is 506 fJ a conversion step at ss_cold, the corner of lowest SNDR (36.07 dB, 5.70 bits,
+1.051 mW). It is 488 fJ at tt (37.16 dB, 1.151 mW). Both come from the adc runs of the CI
+run above.
 
 Linearity and noise
 -------------------

@@ -65,9 +65,10 @@ from the review of the logic interface and of the settling bench's waveforms.
      - Timed from the last rail of cycle 1 to within LSB/4 of the value 50 ps
        before the next edge, in the 011 case and its mirror.
      - dac_settle.
-     - 1.32 ns at ss_hot on the extracted DAC with the timed logic delay (CI). The
-       first design gave 3.2 ns because of the comparator reset kick, and the
-       comparators now reset once all three have decided (design notes).
+     - 1.149 ns at ss_hot on the merged extracted DAC with the routed logic delay and
+       line edges (CI run of commit 11fb7c9). The first design gave 3.2 ns because of
+       the comparator reset kick, and the comparators now reset once all three have
+       decided (design notes).
    * - 6
      - The adc record with d_cosim may take 9 to 14 minutes, and CI would exceed
        30 minutes.
@@ -75,9 +76,10 @@ from the review of the logic interface and of the settling bench's waveforms.
      - The adc run is budgeted at 6 minutes. The offset bench bisects in 1.7 s a
        sample.
      - CI prints each bench's CPU time.
-     - Each adc run on the extracted DAC took 635 s to 815 s of analysis time on
-       one thread, over the 6-minute budget. With model_check's own records the
-       whole CI took 1862 s on 8 cores (doc/corners.rst), over the aim.
+     - Each adc run on the merged extracted DAC took 511 s to 670 s of analysis time
+       on one thread, over the 6-minute budget. With model_check's own records the
+       whole CI took 1760 s on 8 cores (CI run of commit 11fb7c9, doc/corners.rst),
+       within the aim.
    * - 7
      - With 0.35 LSB rms of analog error, SNDR falls below 33 dB at the worst
        64-point floor.
@@ -167,11 +169,11 @@ and say whether they come from the schematic or from the extracted DAC. Runs wit
        ss_hot on the extracted DAC (CI).
        The held decision reaches the line 1.72 ns after its rail, later than the
        self-timed reset drops the live rail, which the co-simulation cannot show.
-       After the stock flow (CI run of 23 December 2026) the routed rail-to-line
-       path is 0.829 ns, the held path meets with 0.033 ns to spare, and the benches
-       carry a 0.83 ns chain with settling at 1.41 ns. The routed bench still fails
-       504 checks and the setup slack is -0.089 ns, both in signoff/pending with
-       five attempts.
+       With each line set by its own latch and the capture window taken from cmpclk,
+       the routed rail-to-line path is 0.394 ns at ss_100C_1v60 with the derate, the
+       benches carry a 0.40 ns chain, settling is 1.149 ns at ss_hot, the setup slack
+       is 0.006 ns and the routed bench at the slow SDF has 0 failures (CI run of
+       commit 11fb7c9).
    * - 12
      - A model fed with offset sigmas cannot see a systematic offset.
      - high
@@ -187,9 +189,8 @@ and say whether they come from the schematic or from the extracted DAC. Runs wit
      - The crossings run from a configuration written under ``build/`` by ``make
        crossings``, outside CI.
      - doc/corners.rst holds the crossing table and the CPU time of each CI run.
-     - CI took 1862 s on 8 cores, over the aim, because twelve runs of the
-       converter record on the extracted DAC make two waves; this stands in
-       signoff/pending. At the crossings, the sampler misses its hold row at fast
+     - CI took 1760 s on 8 cores (CI run of commit 11fb7c9), with the converter
+       records on the merged extracted DAC. At the crossings, the sampler misses its hold row at fast
        transistors, 85 C and 1.7 V (29.5 mV), which stands in signoff/pending with
        three attempts.
    * - 14
@@ -237,7 +238,10 @@ and say whether they come from the schematic or from the extracted DAC. Runs wit
        bridges take the routed line transitions.
      - step_settling in cdac.toml, comparator_delay at ss_cold, the flow's
        rail-to-line figure, settling at ss_hot.
-     - Step 0.660 ns at ss_hot (cdac.toml, extracted), comparator_delay 1.134 ns at ss_cold, rail-to-line 0.394 ns routed at ss_100C_1v60, settling 1.149 ns at ss_hot (dac_settle, extracted DAC; bench runs, not CI).
+     - Step 0.660 ns at ss_hot (cdac.toml, extracted), comparator_delay 1.134 ns at
+       ss_cold, rail-to-line 0.394 ns routed at ss_100C_1v60 with the derate, settling
+       1.149 ns at ss_hot (dac_settle, merged extracted DAC), all in the CI run of
+       commit 11fb7c9.
    * - 21
      - A cycle opened by its slot alone keeps an undecided cycle's rails high after the
        clock falls, while the slot moves a flop delay later, so the next cycle can take
@@ -249,7 +253,8 @@ and say whether they come from the schematic or from the extracted DAC. Runs wit
        with figures at both Liberty corners.
      - logic_bench with the window edges that buffers_timing measures, the routed bench
        in the flow at ss_100C_1v60, the flow's window figures.
-     - logic_bench 0 failures and the routed bench 0 failures (flow bench); window figures in the design notes.
+     - logic_bench 0 failures and the routed bench 0 failures at the slow SDF (CI run
+       of commit 11fb7c9); window figures in the design notes.
    * - 22
      - At ss_hot the pre-shift settled only 0.43 ns before cycle 1's comparison, and
        the routed trk would be 0.6 ns to 0.9 ns later still.
@@ -258,7 +263,7 @@ and say whether they come from the schematic or from the extracted DAC. Runs wit
        retimes it on the clock's falling edge, so the sampling edge comes from the
        clock. Project row preshift_margin, at least 0.5 ns at every corner.
      - preshift_margin on the adc bench at every corner.
-     - 1.22 ns (ss_hot) to 1.51 ns (ff_hot) in the CI run of commit 94c17ed.
+     - 1.159 ns (ss_cold) to 1.51 ns (ff_hot) in the CI run of commit 11fb7c9.
    * - 23
      - vref was 22 mV low at cycle 1's comparison at ss_hot, which moved the outer
        thresholds of cycle 1 by 0.24 LSB.
@@ -269,7 +274,8 @@ and say whether they come from the schematic or from the extracted DAC. Runs wit
        larger one would droop about as much.
      - vref_droop on the adc bench at every corner, with the droop of each cycle
        printed.
-     - 10.57 mV at ss_hot in cycle 1, the worst, from an adc run at ss_hot; the CI run of commit 94c17ed met the row at every corner.
+     - 10.78 mV at ss_hot, the worst, and 6.46 mV to 10.63 mV at the other corners
+       (CI run of commit 11fb7c9).
 
 Offset spread attempts
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -24,6 +24,7 @@ SOURCES = {
     "logic_bench": "RTL in Icarus",
     "logic_reset": "RTL in Icarus",
     "flow": "routed netlist",
+    "buffers_timing": "schematic",
 }
 
 

@@ -25,39 +25,44 @@ so neither the sampling instant nor the capture depends on the logic's clock tre
 
 ## Results
 
-These figures come from one run of `.ci/run` on a clean clone on 23 December 2026,
-which runs `signoff run signoff/dunmerge.toml` and `signoff run signoff/cdac.toml`;
-it exited 0 after 1862 s on 8 cores. The converter rows simulate the drawn DAC from
-its capacitance extraction (no wire resistance) and every other block from its
-schematic with estimated wire loads. doc/datasheet.rst gives every row at every
+These figures come from one run of `.ci/run` on a clean clone of commit 11fb7c9 on 23
+December 2026, which runs `signoff run signoff/dunmerge.toml` and `signoff run
+signoff/cdac.toml`; it exited 0 after 1760 s on 8 cores. The converter rows simulate the
+drawn DAC from its capacitance extraction (no wire resistance) and every other block
+from its schematic with estimated wire loads. doc/datasheet.rst gives every row at every
 corner, the power split, full scale, the figure of merit and the noise estimate.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From | Bench |
 |---|---|---|---|---|---|---|---|
-| sndr_tt, sndr | at least 33 dB | 36.11 dB | 35.80 dB | 36.30 dB | 38.15 dB | extracted DAC | adc |
-| sndr_mismatch (project) | at least 33 dB, every sample | 35.71 dB lowest of 4 | | | | extracted DAC | adc, 4 samples |
-| power | at most 1.2 mW | 0.929 mW | | | | extracted DAC | adc |
-| settling | at most 1.5 ns | | | 1.413 ns | | extracted DAC | dac_settle |
-| comparator_delay | at most 1.5 ns | | 1.064 ns | | | schematic | comparator_delay |
-| comparator_offset | sigma at most 6 mV | 3.10 mV | | | | schematic | comparator_offset, 40 samples |
-| comparator_mid_offset | sigma at most 6 mV | 2.95 mV | | | | schematic | comparator_offset, 40 samples |
-| dnl | at most 0.5 LSB | 0.331 | 0.331 | 0.343 | 0.316 | model | model |
-| inl | at most 0.5 LSB | 0.285 | 0.279 | 0.288 | 0.269 | model | model |
-| model_sndr_mean (stretch) | at least 36 dB | 36.62 dB | 35.12 dB | 35.11 dB | 36.81 dB | model | model |
-| model_agreement | at most 1.5 dB | 0.65 dB | 0.49 dB | 0.68 dB | 1.32 dB | model and extracted DAC | model_check |
-| model_reference_charge | at most 10% | 3.4% | | | | model and extracted DAC | model_check |
+| sndr_tt, sndr | at least 33 dB | 37.16 dB | 36.07 dB | 36.87 dB | 38.38 dB | extracted DAC | adc |
+| sndr_mismatch (project) | at least 33 dB, every sample | 35.98 dB lowest of 4 | | | | extracted DAC | adc, 4 samples |
+| power | at most 1.2 mW | 1.151 mW | | | | extracted DAC | adc |
+| settling | at most 1.5 ns | | | 1.149 ns | | extracted DAC | dac_settle |
+| comparator_delay | at most 1.5 ns | | 1.134 ns | | | schematic | comparator_delay |
+| comparator_offset | sigma at most 6 mV | 3.09 mV | | | | schematic | comparator_offset, 40 samples |
+| comparator_mid_offset | sigma at most 6 mV | 2.91 mV | | | | schematic | comparator_offset, 40 samples |
+| dnl | at most 0.5 LSB | 0.344 | 0.339 | 0.344 | 0.351 | model | model |
+| inl | at most 0.5 LSB | 0.276 | 0.273 | 0.272 | 0.309 | model | model |
+| model_sndr_mean (stretch) | at least 36 dB | 37.67 dB | 35.89 dB | 36.52 dB | 37.83 dB | model | model |
+| model_agreement | at most 1.5 dB | 1.00 dB | 0.00 dB | 0.21 dB | 0.45 dB | model and extracted DAC | model_check |
+| model_reference_charge | at most 10% | 6.6% | | | | model and extracted DAC | model_check |
 | model_conventional_energy | 1363.25 to 1363.35 | 1363.334 | | | | model | model_energy |
+| hold_drift (project) | at most 4.6 mV | 0.29 mV | 1.59 mV | 0.99 mV | 0.80 mV | schematic | sampler_hold |
+| preshift_gap (project) | at least 0 ps | 400 ps | 538 ps | 540 ps | 340 ps | extracted DAC | adc |
+| preshift_margin (project) | at least 0.5 ns | 1.335 ns | 1.159 ns | 1.180 ns | 1.510 ns | extracted DAC | adc |
+| vref_droop (project) | at most 11.7 mV | 7.80 mV | 10.63 mV | 10.78 mV | 6.46 mV | extracted DAC | adc |
+| hold_margin (project) | at least 0 ps | 250 ps | 340 ps | 351 ps | 205 ps | schematic | buffers_timing |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | RTL in Icarus | logic_bench, logic_reset |
-| flow_violations, flow_hold_slack | 0, at least 0 ns | 0, 0.140 ns | | | | routed netlist | flow |
-| flow_setup_slack | at least 0 ns | -0.089 ns (open) | | | | routed netlist | flow |
-| flow_logic_bench (project) | 0 | 504 (open) | | | | routed netlist | flow |
+| flow_violations, flow_hold_slack | 0, at least 0 ns | 0, 0.216 ns | | | | routed netlist | flow |
+| flow_setup_slack | at least 0 ns | 0.006 ns | | | | routed netlist | flow |
+| flow_logic_bench (project) | 0 | 0 | | | | routed netlist, slow SDF | flow |
 
-The converter's sign-off ends SIGNOFF OPEN on the two open flow rows, which
-`signoff/pending` lists with their attempts; the DAC's ends SIGNOFF PASS with its
-planted layout fault caught. All three planted faults of the converter's
-configuration are caught. The effective LSB is 29.98 mV at tt and 28.17 mV at ff_hot,
-the smallest; the adc deck drives 0.84 V peak differential, -0.5 dBFS of ff_hot's full
-scale.
+Both sign-offs end SIGNOFF PASS: the converter's with its three planted faults caught,
+the DAC's with its planted layout fault caught. `signoff/pending` still lists two of the
+project's own items, a held-plate leak at a crossing of the ranges outside CI and a
+listed test case on the ideal floor. The effective LSB is 30.21 mV at tt and 28.10 mV
+at ff_hot, the smallest; the adc deck drives 0.84 V peak differential, -0.5 dBFS of
+ff_hot's full scale.
 
 ![Spectrum of the adc record at typical](doc/adc_spectrum_tt.png)
 
