@@ -31,7 +31,7 @@ def build_pair(folder, shim):
     subprocess.run(["ngspice", "vlnggen", "--", "--top-module", "cosim_pair", "-Wno-fatal",
                     "cosim_pair.v"], cwd=folder, check=True, capture_output=True, text=True)
     depend = (folder / "cosim_pair_obj_dir" / "verilator_shim.d").read_text()
-    assert os.path.abspath(shim) in depend, "vlnggen compiled another shim"
+    assert shim_path in depend, "vlnggen compiled another shim"
     return folder / "cosim_pair.so"
 
 
