@@ -79,7 +79,8 @@ from the review of the logic interface and of the settling bench's waveforms.
      - Each adc run on the merged extracted DAC took 511 s to 670 s of analysis time
        on one thread, over the 6-minute budget. With model_check's own records the
        whole CI took 1760 s on 8 cores (CI run of commit 11fb7c9, doc/corners.rst),
-       within the aim.
+       within the aim, and 2155 s in the CI run of commit 65844be, over it; this
+       stands in signoff/pending.
    * - 7
      - With 0.35 LSB rms of analog error, SNDR falls below 33 dB at the worst
        64-point floor.
