@@ -331,8 +331,8 @@ def offset_bench_parts():
     return plate, shifts
 
 
-def offset_netlist(settings, plate, middle_only, mismatch):
-    """Return the offset netlist: 40 middle copies first, then 40 low and 40 high copies.
+def offset_netlist(settings, plate, middle_only, mismatch, count=COPIES):
+    """Return the offset netlist: count middle copies first, then count low and high copies.
 
     The middle copies lead, so a netlist of them alone draws the same mismatch for them.
     """
@@ -341,10 +341,10 @@ def offset_netlist(settings, plate, middle_only, mismatch):
     lines += plate
     lines += ["", "* supply and clock", "vsupply vdd 0 {vdd}",
               f"vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_DELAY_S:g} 100p 100p 2.4n 5n)"]
-    copies = [f"mid{number}" for number in range(1, COPIES + 1)]
+    copies = [f"mid{number}" for number in range(1, count + 1)]
     if not middle_only:
         copies += [f"{kind}{number}" for kind in ("low", "high")
-                   for number in range(1, COPIES + 1)]
+                   for number in range(1, count + 1)]
     for name in copies:
         lines += ["", f"* copy {name}", f"rclock_{name} clock_source clk_{name} 50"]
         pins = ("ap", "an", "bp", "bn") if name.startswith("mid") else ("p", "n")
@@ -363,8 +363,10 @@ def bisection(phase, copies, shift, settings):
     """
     vcm, half = settings["vcm"], settings["vdd"] / 2
     limit = OFFSET_LIMIT_MV * 1e-3
-    lines = [f"* bisect {phase}", f"let lower = vector({len(copies)})*0 - {limit:g}",
-             f"let upper = vector({len(copies)})*0 + {limit:g}", "let step = 0",
+    # Keep at least two entries, because ngspice makes a one-entry vector a scalar
+    size = max(len(copies), 2)
+    lines = [f"* bisect {phase}", f"let lower = vector({size})*0 - {limit:g}",
+             f"let upper = vector({size})*0 + {limit:g}", "let step = 0",
              f"while step < {OFFSET_STEPS}", "  let trial = (lower + upper)/2", "  let index = 0"]
     outer = [name for name in copies if not name.startswith("mid")]
     middle = [name for name in copies if name.startswith("mid")]
@@ -436,7 +438,7 @@ def check_shared_draws(first, second):
     return len(first)
 
 
-def offset_deck(settings, middle_only, mismatch):
+def offset_deck(settings, middle_only, mismatch, count=COPIES):
     """Return an offset deck and the result name of each (phase, copy) it bisects.
 
     The full netlist bisects the low, high and middle copies at cycle 1's common modes.
@@ -444,8 +446,10 @@ def offset_deck(settings, middle_only, mismatch):
     the middle copies' threshold shifts, which must agree.
     """
     plate, shifts = offset_bench_parts()
-    lines, copies = offset_netlist(settings, plate, middle_only, mismatch)
+    lines, copies = offset_netlist(settings, plate, middle_only, mismatch, count)
     lines += ["", ".option noinit", ".control", "set num_threads=1"]
+    # Save the rails alone, because every vector lookup of the decisions searches the plot
+    lines.append("save " + " ".join(f"{name}_dp {name}_dn" for name in copies))
     lines += draw_lines(settings["netlist"], copies)
     names = {}
     cycles = (2, 3) if middle_only else (1,)
@@ -882,6 +886,9 @@ def bottom_charge(text, plate, unit_farads, vref, vcm):
 def characterise(folder=None, mismatch=True, report=print):
     """Run every block simulation at the environment's corner and return the figures.
 
+    Without mismatch every copy of a comparator is the same circuit, so one copy of each
+    kind is bisected in place of COPIES.
+
     An offset is a copy's trip point in mV of differential input, above which dp wins. The
     middle comparator's input is the one seen by both pairs. A group's strap_coupling_f is
     its strap under the plate's own units, and cross_coupling_f the other side's strap.
@@ -896,6 +903,7 @@ def characterise(folder=None, mismatch=True, report=print):
     with open(settings["netlist"]) as handle:
         check_no_klu(settings["netlist"], handle.read())
     started = time.time()
+    count = COPIES if mismatch else 1
     report(f"characterising at {settings['corner']}, mismatch {'on' if mismatch else 'off'}, "
            f"in {folder}")
 
@@ -907,13 +915,13 @@ def characterise(folder=None, mismatch=True, report=print):
     plate_source, shifts = offset_bench_parts()
 
     def offsets_full():
-        deck, names = offset_deck(settings, middle_only=False, mismatch=mismatch)
+        deck, names = offset_deck(settings, middle_only=False, mismatch=mismatch, count=count)
         report(f"offsets: bisecting {len(names)} copies at cycle 1's common modes")
         log = run(folder, "offsets_all", deck)
         return parse_offsets(log, names), parse_draws(log)
 
     def offsets_middle():
-        deck, names = offset_deck(settings, middle_only=True, mismatch=mismatch)
+        deck, names = offset_deck(settings, middle_only=True, mismatch=mismatch, count=count)
         report("offsets: bisecting the middle copies at cycle 2's and 3's common modes")
         log = run(folder, "offsets_middle", deck)
         return parse_offsets(log, names), parse_draws(log)
@@ -1011,7 +1019,7 @@ def characterise(folder=None, mismatch=True, report=print):
                                                   plate_figures["topp"], unit["capacitance_f"],
                                                   settings["vref"], settings["vcm"]),
     }
-    validate(measurements)
+    validate(measurements, count)
     with open(os.path.join(folder, "measurements.json"), "w") as handle:
         json.dump(measurements, handle, indent=1)
         handle.write("\n")
@@ -1034,7 +1042,8 @@ def characterise(folder=None, mismatch=True, report=print):
     for name in OFFSET_SETS:
         values = np.array(offsets[name])
         report(f"offset_{name}_mean_mv = {values.mean():.4g}")
-        report(f"offset_{name}_sigma_mv = {values.std(ddof=1):.4g}")
+        if len(values) > 1:
+            report(f"offset_{name}_sigma_mv = {values.std(ddof=1):.4g}")
     report(f"offset_shared_draws_checked = {shared}")
     report(f"offset_undecided_trials = {len(undecided_full) + len(undecided_middle)}")
     for name in NOISE_SETS:
@@ -1059,7 +1068,7 @@ def characterise(folder=None, mismatch=True, report=print):
 
 # Measurement file
 
-def validate(measurements):
+def validate(measurements, copies=COPIES):
     """Check a measurement dictionary's keys, counts and numbers, failing with ValueError."""
     def number(value, name, positive=False):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -1119,8 +1128,8 @@ def validate(measurements):
     keys(measurements["offsets_mv"], OFFSET_SETS, "offsets_mv")
     for name in OFFSET_SETS:
         values = measurements["offsets_mv"][name]
-        if not isinstance(values, list) or len(values) != COPIES:
-            raise ValueError(f"offsets_mv.{name} does not hold {COPIES} copies")
+        if not isinstance(values, list) or len(values) != copies:
+            raise ValueError(f"offsets_mv.{name} does not hold {copies} copies")
         for index, value in enumerate(values):
             number(value, f"offsets_mv.{name}[{index}]")
 
