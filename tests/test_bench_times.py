@@ -81,3 +81,49 @@ def test_empty_folder_fails(tmp_path):
     print("reading a folder with no run logs")
     with pytest.raises(FileNotFoundError):
         bench_times.collect(str(tmp_path))
+
+
+def write_config(folder, text):
+    path = folder / "config.toml"
+    path.write_text(text)
+    return str(path)
+
+
+def test_timeouts_from_minutes_default_and_patience(tmp_path):
+    print("reading time-outs: one bench with minutes, one with signoff's default")
+    config = write_config(tmp_path, 'patience = 2\n[[bench]]\nname = "adc"\nminutes = 30\n'
+                                    '[[bench]]\nname = "sampler_hold"\ndeck = "x.sp"\n')
+    assert bench_times.timeouts([config]) == {"adc": 3600, "sampler_hold": 3600}
+    plain = write_config(tmp_path, '[[bench]]\nname = "adc"\nminutes = 10\n')
+    assert bench_times.timeouts([plain]) == {"adc": 600}
+
+
+@pytest.mark.parametrize("times", [(300.0, 120.0), (120.0, 300.0)])
+def test_longest_run_whichever_comes_first(times):
+    print(f"taking the longest of {times}, the second under a fault")
+    rows = [("adc", "tt", times[0], "cpu"), ("adc (fault slip)", "ss_hot", times[1], "cpu"),
+            ("dac_settle", "ss_hot", 20.0, "cpu")]
+    assert bench_times.longest(rows, {"adc": 1800, "dac_settle": 600}) == [
+        ("adc", 2, 300.0, 1800), ("dac_settle", 1, 20.0, 600)]
+
+
+def test_bench_without_time_out_fails():
+    with pytest.raises(KeyError):
+        bench_times.longest([("adc", "tt", 10.0, "cpu")], {"model": 900})
+
+
+def test_garbled_or_empty_configuration_fails(tmp_path):
+    with pytest.raises(ValueError):
+        bench_times.timeouts([write_config(tmp_path, "[[bench]\nname = adc\n")])
+    with pytest.raises(ValueError):
+        bench_times.timeouts([write_config(tmp_path, 'name = "x"\n')])
+
+
+def test_table_flags_a_bench_short_of_eight_runs(tmp_path, capsys):
+    print("printing a bench whose longest run is a fifth of its time-out")
+    write_log(tmp_path, "dac_settle", "ss_hot", "Total analysis time (seconds) = 120\n")
+    config = write_config(tmp_path, '[[bench]]\nname = "dac_settle"\nminutes = 10\n')
+    bench_times.main(str(tmp_path), [config])
+    out = capsys.readouterr().out
+    assert "longest   120.0 s, time-out    600 s" in out
+    assert "(under 8 times)" in out
