@@ -7,7 +7,7 @@ CORNER ?= tt
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts)
 SHIM_DIR := $(abspath $(BUILD))/ngspice-src
 
-.PHONY: all venv logic timing flow gds extract test adc crossings model sizing clean
+.PHONY: all venv logic timing flow gds extract test adc crossings convergence model sizing clean
 
 all: venv logic
 
@@ -80,6 +80,11 @@ adc: venv logic extract
 # Run the block benches at the crossings of the ranges
 crossings: venv logic extract
 	$(PYTHON) -m dunmerge.crossings
+
+# Run the converter benches under three simulator settings at the four corners
+# Rerun it whenever the extracted netlist or the decks' settings change.
+convergence: venv logic extract
+	$(PYTHON) -m dunmerge.convergence
 
 # Run the Python model at one corner, without mismatch samples of the benches
 model: venv extract

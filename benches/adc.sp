@@ -40,6 +40,9 @@ cpinv dvalid 0 50f
 
 .control
 set num_threads=1
+* The XSPICE bridges make ngspice lower trtol to 1 for the whole deck. 2 is the loosest
+* setting whose figures the convergence study holds (Corners and crossings, Simulator settings).
+set xtrtol=2
 save dout5 dout4 dout3 dout2 dout1 dout0 dvalid vdd vcm vref reference xadc.trk xadc.trkb
 + xadc.cmpclk xadc.top1p xadc.top1n xadc.top2p xadc.top2n
 + xadc.xdac1.bot_p_ma xadc.xdac1.bot_n_ma xadc.xdac1.bot_p_mb xadc.xdac1.bot_n_mb
@@ -49,7 +52,7 @@ tran 500p 1650n
 
 * write the pin levels of every frame's code
 meas tran supply find v(vdd) at=1n
-shell rm -f adc_codes.txt adc_charge.txt adc_gap.txt adc_timing.txt
+shell rm -f adc_codes.txt adc_charge.txt adc_gap.txt adc_timing.txt adc_plates.txt
 let frame = 0
 while frame < 66
   let at = frame*25n + 24n
@@ -113,19 +116,27 @@ while frame < 66
   end
   echo "$&frame $&t_gate_n $&t_gate_p $&first" >> adc_gap.txt
 
-  * time the three comparisons and read the vref droop at each
+  * time the three comparisons, and read the vref droop at each and both plates 50 ps before
   let origin = frame*25n
   foreach cycle 1 2 3
     let search = origin + 3n + $cycle*5n
     let t_found = -1
     let v_found = -1
+    let plate1_found = 9
+    let plate2_found = 9
     meas tran t_found when v(xadc.cmpclk)=$&half rise=1 from=$&search
     if t_found > 0
       meas tran v_found find droop at=$&t_found
+      let before = t_found - 50p
+      meas tran plate1_found find top1 at=$&before
+      meas tran plate2_found find top2 at=$&before
     end
     let t_cmp$cycle = t_found
     let droop$cycle = v_found
+    let plate1_$cycle = plate1_found
+    let plate2_$cycle = plate2_found
   end
+  echo "$&frame $&plate1_1 $&plate2_1 $&plate1_2 $&plate2_2 $&plate1_3 $&plate2_3" >> adc_plates.txt
 
   * time each DAC's pre-shift into a quarter LSB of its value at cycle 1's comparison
   * The quarter LSB is a 64th of the pre-shift's own 16 LSB step in that frame.

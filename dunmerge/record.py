@@ -130,6 +130,23 @@ def frame_timing(folder):
     return figures
 
 
+def plates(folder):
+    """Return each recorded frame's differential top plates 50 ps before its three comparisons.
+
+    The result is a (64, 3, 2) array in volts: frame, cycle, then DAC1 and DAC2. The low
+    comparator reads DAC1, the high one DAC2 and the middle one their sum.
+    """
+    table = spectrum.read_table(os.path.join(folder, "adc_plates.txt"), 7)
+    frames = table[:, 0].astype(int)
+    wanted = np.arange(WARM_UP_FRAMES, WARM_UP_FRAMES + RECORD_FRAMES)
+    if len(frames) != RECORD_FRAMES or np.any(frames != wanted):
+        raise ValueError("adc_plates.txt does not hold each recorded frame once, in order")
+    values = table[:, 1:].reshape(RECORD_FRAMES, 3, 2)
+    if np.any(np.abs(values) > 2.0):
+        raise ValueError("a plate voltage is missing or beyond 2 V")
+    return values
+
+
 def figures(folder, vdd):
     """Return every figure of one adc run."""
     gap, sample_time = preshift_gap_ps(folder)

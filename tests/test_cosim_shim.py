@@ -35,13 +35,13 @@ def build_pair(folder, shim):
     return folder / "cosim_pair.so"
 
 
-def run_pair(folder, library, separation_ps, bridge_ps=10):
+def run_pair(folder, library, separation_ps, bridge_ps=10, step="100p"):
     """Run the two-input deck, returning ngspice's result and the rises in ns."""
     deck = open(os.path.join(CASES, "cosim_pair.sp")).read().format(
-        separation_ps=separation_ps, bridge_ps=bridge_ps, library=library,
+        separation_ps=separation_ps, bridge_ps=bridge_ps, library=library, step=step,
         second_start=f"{10 + separation_ps / 1000:.4f}n",
         second_end=f"{10.001 + separation_ps / 1000:.4f}n")
-    path = folder / f"pair_{separation_ps}_{bridge_ps}.sp"
+    path = folder / f"pair_{separation_ps}_{bridge_ps}_{step}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
                             text=True, timeout=120)
@@ -85,8 +85,9 @@ def test_installed_shim_passes_inputs_in_separate_timesteps(libraries):
 
 def test_patched_shim_fails_a_hold_past_its_limit(libraries):
     folder, patched, _ = libraries
-    result, rises = run_pair(folder, patched, 20, bridge_ps=100)
-    assert "longer than 1.5e-10 s" in result.stderr + result.stdout
+    # A slow input bridge puts the input in a quiet stretch, where the next step is long
+    result, rises = run_pair(folder, patched, 20, bridge_ps=600, step="500p")
+    assert "longer than 2.5e-10 s" in result.stderr + result.stdout
     assert result.returncode != 0
     assert rises["rise0"] is None and rises["rise1"] is None
 

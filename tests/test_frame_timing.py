@@ -92,3 +92,45 @@ def test_garbled_line_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         record.frame_timing(str(tmp_path))
+
+
+# Plates at each comparison
+
+def write_plates(folder, rows):
+    lines = [" ".join(f"{value:.12g}" for value in row) for row in rows]
+    (folder / "adc_plates.txt").write_text("\n".join(lines) + "\n")
+
+
+def plate_rows():
+    return [[frame, 0.4, -0.4, 0.01 * frame, -0.02, 0.001, 0.002] for frame in FRAMES]
+
+
+def test_known_plates_by_frame_cycle_and_dac(tmp_path):
+    print("reading plates that differ by frame, cycle and DAC")
+    write_plates(tmp_path, plate_rows())
+    plates = record.plates(str(tmp_path))
+    assert plates.shape == (64, 3, 2)
+    assert plates[0, 0].tolist() == [0.4, -0.4]
+    assert plates[5, 1, 0] == pytest.approx(0.01 * (record.WARM_UP_FRAMES + 5))
+    assert plates[5, 1, 1] == pytest.approx(-0.02)
+    assert plates[63, 2].tolist() == [0.001, 0.002]
+
+
+@pytest.mark.parametrize("change", ["missing frame", "unmeasured plate", "short row"])
+def test_broken_plates_fail(tmp_path, change):
+    print(f"reading plates with a {change}")
+    rows = plate_rows()
+    if change == "missing frame":
+        rows = rows[:-1]
+    elif change == "unmeasured plate":
+        rows[7][3] = 9
+    else:
+        rows[2] = rows[2][:6]
+    write_plates(tmp_path, rows)
+    with pytest.raises(ValueError):
+        record.plates(str(tmp_path))
+
+
+def test_missing_plate_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        record.plates(str(tmp_path))

@@ -16,6 +16,7 @@ VENV = "-m venv"
 NEEDS = {
     "adc": (VENV, LOGIC, LAYOUT, MERGED),
     "crossings": (VENV, LOGIC, LAYOUT, MERGED),
+    "convergence": (VENV, LOGIC, LAYOUT, MERGED),
     "test": (VENV, LOGIC, LAYOUT, MERGED),
     "model": (VENV, LAYOUT, MERGED),
     "gds": (VENV, LAYOUT),

@@ -14,7 +14,7 @@ about [y1d y0d] [y1 y0] bridge_out
 cy1 y1 0 1f
 cy0 y0 0 1f
 .control
-tran 100p 20n
+tran {step} 20n
 meas tran rise0 when v(y0)=0.9 rise=1
 meas tran rise1 when v(y1)=0.9 rise=1
 quit
