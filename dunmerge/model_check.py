@@ -99,7 +99,14 @@ def main(arguments=None):
     modelled = run_model(measurements)
     delta, charge = compare(transistors, modelled)
 
-    # Print the figures
+    # Print the figures, with the CPU time of the record and of the block decks
+    from dunmerge import bench_times
+
+    record_cpu = bench_times.analysis_seconds(
+        os.path.join(options.folder, "transistors", "run.log"))
+    if record_cpu is not None:
+        print(f"record_cpu_s = {record_cpu:.4g}")
+    print(f"block_decks_cpu_s = {sum(characterise.CPU_SECONDS.values()):.4g}")
     print(f"transistor_sndr_db = {transistors['sndr_db']:.4g}")
     print(f"model_sndr_db = {modelled['sndr_db']:.4g}")
     print(f"sndr_delta_db = {delta:.4g}")

@@ -1,6 +1,7 @@
 """Transistor record against the model."""
 
 import math
+import os
 
 import pytest
 
@@ -82,3 +83,61 @@ def test_compare_fails_on_missing_figures():
         model_check.compare(good, {"sndr_db": math.nan, "reference_charge_c": 1e-12})
     with pytest.raises(ValueError):
         model_check.compare({"sndr_db": 36.0, "reference_charge_c": 0.0}, good)
+
+
+# Model's stage apart from the record
+
+OPENED = []
+WATCHING = []
+
+
+def watch(event, arguments):
+    if WATCHING and event == "open":
+        OPENED.append(str(arguments[0]))
+
+
+def test_model_stage_reads_no_file_of_the_record(tmp_path, monkeypatch):
+    print("running model_check with stand-in simulations and watching every open")
+    import sys
+
+    from dunmerge import characterise, model
+
+    measurements = model.load_measurements(
+        os.path.join(model_check.ROOT, "tests", "cases", "model_measurements.json"))
+    calls = []
+
+    def characterise_stub(folder, mismatch, report=print):
+        calls.append(("characterise", folder, mismatch))
+        return measurements
+
+    def transistors_stub(folder, header, netlist, vdd):
+        calls.append(("transistors", folder))
+        record_folder = tmp_path / "transistors"
+        record_folder.mkdir()
+        (record_folder / "adc_codes.txt").write_text("written by the record\n")
+        (record_folder / "run.log").write_text("Total analysis time (seconds) = 250\n")
+        return {"sndr_db": 37.0, "reference_charge_c": 1.9e-12}
+
+    original = model_check.run_model
+
+    def model_stub(given):
+        WATCHING.append(True)
+        try:
+            return original(given)
+        finally:
+            WATCHING.clear()
+
+    monkeypatch.setattr(characterise, "characterise", characterise_stub)
+    monkeypatch.setattr(model_check, "run_transistors", transistors_stub)
+    monkeypatch.setattr(model_check, "run_model", model_stub)
+    for name, value in (("HEADER", "h"), ("NETLIST", "n"), ("VDD", "1.8"), ("CORNER", "tt")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    sys.addaudithook(watch)
+    assert model_check.main(["--folder", str(tmp_path)]) == 0
+
+    # The blocks come first, in their own folder, without mismatch
+    assert calls[0] == ("characterise", str(tmp_path / "blocks"), False)
+    assert calls[1] == ("transistors", str(tmp_path / "transistors"))
+    record_files = [path for path in OPENED if "transistors" in path]
+    print(f"the model's stage opened {len(OPENED)} files, {record_files} of the record")
+    assert record_files == []
