@@ -682,3 +682,48 @@ ps, under the logic's 320 ps delay. The shim test (tests/test_cosim_shim.py) bui
 two-bit pass-through and shows the installed shim losing the first of two inputs 3 ps
 apart and the patched one passing both. With the patch, adc at ff_hot gives 38.38 dB
 (signoff sim, schematic blocks with the merged extracted DAC).
+
+Offset decks searched a plot of every node
+------------------------------------------
+
+The model bench took 634 s of wall time at tt, of which the offset bisection of 120
+comparator copies took 608 s of ngspice time (``signoff sim signoff/dunmerge.toml model
+--corner tt``). Markers written between the deck's steps showed each bisection step
+spending 20 s in its transient and 27 s in the control loop that reads the 120
+decisions. The deck saved every node of the 120 copies, and each vector that the loop
+reads is found by name in that plot. The deck now saves the two rails of each copy, and
+the loop takes 0.1 s. The same command then took 295 s of wall time and 524 s of ngspice
+time, with every printed figure the same to the last digit.
+
+One comparator copy in the model check
+--------------------------------------
+
+model_check characterises the blocks with mismatch off, so its 120 comparator copies
+were 120 identical circuits, bisected in 608 s of ngspice time at each corner. It now
+bisects one copy of each kind. At tt this gave 203 s of ngspice time for the whole
+characterisation in place of 876 s, and the same model_agreement (1.001 dB) and
+model_reference_charge (6.605%) as the CI run of commit 11fb7c9 (``signoff sim
+signoff/dunmerge.toml model_check --corner tt``). ngspice turns a one-entry vector into
+a scalar, so the bisection keeps at least two entries in its brackets.
+
+Converter records held to a step control seven times too strict
+----------------------------------------------------------------
+
+A converter record took 1451 s of analysis at ss_hot on this machine, against the 200 s
+that the CPU budget gives it (Corners and crossings, Where a record's time goes). ngspice
+lowers trtol from 7 to 1 for the whole deck as soon as it holds an XSPICE device, so the
+record is stepped seven times more finely than an analog deck, and a ``trtol`` option is
+ignored. The frontend variable ``xtrtol`` sets it instead. At 7, with a 50 ps step limit,
+vref_droop moved by 0.19 mV and preshift_margin by 10 ps at ss_hot, and at 3 the margin
+moved by 12 ps, so both settings miss the study's tolerances. Loosening chgtol or using
+device bypass moved power, margin, droop or a code. The adc deck now sets
+``xtrtol=2``, which the study holds at four corners and which saves 19% of the
+iterations, far short of the budget. The step limit alone, with trtol at 1, added
+iterations. dac_settle keeps trtol at 1, because ``xtrtol=2`` moved its settle_ns by
+10.8 ps at ss_cold.
+
+The looser step control also made the patched d_cosim shim hold an output change for
+up to 216 ps before a step with no input, and the shim stopped the run at its 150 ps
+limit. d_cosim times a held change exactly while the hold stays under its own 320 ps
+delay, so the limit is now 250 ps. Under ``xtrtol=2`` a printing copy of the shim held a
+change for at most 127 ps at ss_hot.

@@ -30,12 +30,13 @@ DEFAULTS = {"reltol": 1e-3, "abstol": 1e-12, "vntol": 1e-6, "chgtol": 1e-14}
 TIGHTER = 10
 
 # Figures compared and how far they may move between two settings
+# Power is held only at tt, where its row is judged.
 FIGURES = (
-    ("adc", "sndr_db", "dB", 0.1, "absolute"),
-    ("adc", "power_mw", "mW", 0.002, "relative"),
-    ("adc", "preshift_margin_ns", "ns", 0.010, "absolute"),
-    ("adc", "vref_droop_mv", "mV", 0.2, "absolute"),
-    ("dac_settle", "settle_ns", "ns", 0.010, "absolute"),
+    ("adc", "sndr_db", "dB", 0.1, "absolute", CORNERS),
+    ("adc", "power_mw", "mW", 0.002, "relative", ("tt",)),
+    ("adc", "preshift_margin_ns", "ns", 0.010, "absolute", CORNERS),
+    ("adc", "vref_droop_mv", "mV", 0.2, "absolute", CORNERS),
+    ("dac_settle", "settle_ns", "ns", 0.010, "absolute", CORNERS),
 )
 PLATE_SHARE = 1 / 64
 
@@ -108,7 +109,7 @@ def configuration(project_config, bench):
     for name in VARIANTS:
         lines.append(f'[[bench]]\nname = "{bench}_{name}"\n'
                      f'deck = "{FOLDER}/{bench}_{name}.sp"\n{post}minutes = 240\n')
-    for figure, unit in [(figure, unit) for deck, figure, unit, _, _ in FIGURES if deck == bench]:
+    for figure, unit in [(figure, unit) for deck, figure, unit, *_ in FIGURES if deck == bench]:
         for name in VARIANTS:
             lines.append(f'[[spec]]\nname = "{bench}_{name}_{figure}"\n'
                          f'figure = "{bench}_{name}.{figure}"\nmin = -1000\nunit = "{unit}"\n'
@@ -185,9 +186,21 @@ def figure_moves(reference, candidate, tolerance, kind):
 
 
 def read_run(bench, name, corner, runs=RUNS):
+    """Return a run's folder and the figures that its deck and post script printed."""
     folder = os.path.join(ROOT, runs.format(bench=bench), f"{bench}_{name}", corner)
     log = os.path.join(folder, "run.log")
-    figures = crossings.read_figures(log)
+    if not os.path.isfile(log):
+        raise FileNotFoundError(f"no run log at {log}")
+    figures = {}
+    for path in (log, os.path.join(folder, "post.log")):
+        if os.path.isfile(path):
+            with open(path) as handle:
+                for line in handle:
+                    match = crossings.FIGURE_LINE.match(line.strip())
+                    if match:
+                        figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        raise ValueError(f"{folder}: no figures printed")
     figures["cpu_s"] = bench_times.analysis_seconds(log)
     if figures["cpu_s"] is None:
         raise ValueError(f"{log}: no analysis time")
@@ -199,16 +212,17 @@ def study(corner, vdd, runs=RUNS):
     runs_of = {name: {bench: read_run(bench, name, corner, runs) for bench in DECKS}
                for name in VARIANTS}
     rows, misses = [], 0
-    for bench, figure, unit, tolerance, kind in FIGURES:
+    for bench, figure, unit, tolerance, kind, judged in FIGURES:
         values = [runs_of[name][bench][1][figure] for name in VARIANTS]
         cells = [corner, f"{figure} ({unit})"] + [f"{value:.4g}" for value in values]
         for reference, candidate in ((values[0], values[1]), (values[1], values[2])):
             move, held = figure_moves(reference, candidate, tolerance, kind)
+            held = held or corner not in judged
             misses += 0 if held else 1
             text = f"{move * 100:.2f}%" if kind == "relative" else f"{move:.3g}"
             cells.append(text + ("" if held else " (over)"))
         limit = f"{tolerance * 100:g}%" if kind == "relative" else f"{tolerance:g}"
-        rows.append(cells + [limit])
+        rows.append(cells + [limit if corner in judged else "not held"])
 
     # codes and plates of each pair
     codes = {name: record.codes(runs_of[name]["adc"][0], vdd) for name in VARIANTS}

@@ -123,8 +123,11 @@ def write_adc(folder, codes, plates, figures):
     rows = [" ".join(str(value) for value in [frame, *plate.ravel()])
             for frame, plate in zip(FRAMES, plates)]
     (folder / "adc_plates.txt").write_text("\n".join(rows) + "\n")
-    text = "".join(f"{name} = {value}\n" for name, value in figures.items())
-    (folder / "run.log").write_text(text + "Total analysis time (seconds) = 100\n")
+    # The deck's own measures line up their equal signs, and the post script prints the figures
+    (folder / "run.log").write_text("final               =  2.2e-01\n"
+                                    "Total analysis time (seconds) = 100\n")
+    (folder / "post.log").write_text("".join(f"{name} = {value}\n"
+                                             for name, value in figures.items()))
 
 
 def write_settle(folder, settle_ns):
@@ -158,7 +161,7 @@ def test_study_counts_a_moved_figure_and_a_changed_code(runs):
     changed = codes.copy()
     changed[10] += 1
     tight = folder / "adc_tight" / "tt"
-    for name in ("adc_codes.txt", "adc_plates.txt", "run.log"):
+    for name in ("adc_codes.txt", "adc_plates.txt", "run.log", "post.log"):
         (tight / name).unlink()
     tight.rmdir()
     write_adc(tight, changed, plates_for(64), moved)
@@ -226,3 +229,17 @@ def test_configuration_holds_each_corner_and_variant():
         other = next(deck for deck in convergence.DECKS if deck != bench)
         assert f'name = "{other}_' not in text
         assert "include" not in text and 'name = "dunmerge_cdac"' in text
+
+
+@pytest.mark.parametrize("corner, misses", [("tt", 1), ("ff_hot", 0)])
+def test_power_is_held_at_tt_alone(tmp_path, corner, misses):
+    print(f"moving power by 0.4% at {corner}")
+    codes = (32 + 31 * np.sin(2 * np.pi * 17 * np.arange(64) / 64)).astype(int)
+    figures = {"sndr_db": 37.0, "power_mw": 1.0, "preshift_margin_ns": 1.2,
+               "vref_droop_mv": 8.0, "lsb_mv": 32.0}
+    for name in convergence.VARIANTS:
+        moved = dict(figures, power_mw=1.004) if name == "tight" else figures
+        write_adc(tmp_path / f"adc_{name}" / corner, codes, plates_for(64), moved)
+        write_settle(tmp_path / f"dac_settle_{name}" / corner, 1.15)
+    rows, found = convergence.study(corner, VDD, runs=str(tmp_path))
+    assert found == misses

@@ -114,6 +114,14 @@ doc/corners.rst):
     make flow
     make crossings
 
+Run the convergence study of the converter benches' simulator settings, which runs
+adc and dac_settle at the four corners under the settings before the study, the
+decks' own and the decks' own tightened tenfold, and writes its table to
+doc/corners.rst. It takes about an hour and a half on 8 cores. Rerun it whenever the
+extracted DAC or the decks' settings change:
+
+    make convergence
+
 Run the Python model at one corner (CORNER=tt unless you give another). It simulates
 its blocks there (unit capacitors, comparator offsets and noise, the sampler, a DAC step
 and the pre-shift's charge) and then 100 Monte Carlo converters:
