@@ -438,6 +438,16 @@ def check_shared_draws(first, second):
     return len(first)
 
 
+def undecided_by_kind(trials):
+    """Count undecided trials by comparator kind, naming the middle one by its cycle."""
+    counts = {}
+    for phase, copy, _, _ in trials:
+        kind = re.match(r"[a-z]+", copy).group(0)
+        kind = kind + phase[-1] if kind == "mid" else kind
+        counts[kind] = counts.get(kind, 0) + 1
+    return counts
+
+
 def offset_deck(settings, middle_only, mismatch, count=COPIES):
     """Return an offset deck and the result name of each (phase, copy) it bisects.
 
@@ -903,7 +913,7 @@ def characterise(folder=None, mismatch=True, report=print):
     with open(settings["netlist"]) as handle:
         check_no_klu(settings["netlist"], handle.read())
     started = time.time()
-    count = COPIES if mismatch else 1
+    copies = COPIES if mismatch else 1
     report(f"characterising at {settings['corner']}, mismatch {'on' if mismatch else 'off'}, "
            f"in {folder}")
 
@@ -915,13 +925,13 @@ def characterise(folder=None, mismatch=True, report=print):
     plate_source, shifts = offset_bench_parts()
 
     def offsets_full():
-        deck, names = offset_deck(settings, middle_only=False, mismatch=mismatch, count=count)
+        deck, names = offset_deck(settings, middle_only=False, mismatch=mismatch, count=copies)
         report(f"offsets: bisecting {len(names)} copies at cycle 1's common modes")
         log = run(folder, "offsets_all", deck)
         return parse_offsets(log, names), parse_draws(log)
 
     def offsets_middle():
-        deck, names = offset_deck(settings, middle_only=True, mismatch=mismatch, count=count)
+        deck, names = offset_deck(settings, middle_only=True, mismatch=mismatch, count=copies)
         report("offsets: bisecting the middle copies at cycle 2's and 3's common modes")
         log = run(folder, "offsets_middle", deck)
         return parse_offsets(log, names), parse_draws(log)
@@ -986,13 +996,8 @@ def characterise(folder=None, mismatch=True, report=print):
     shared = check_shared_draws(draws_full, draws_middle)
     offsets = {"low": full["low"], "high": full["high"], "mid1": full["mid1"],
                "mid2": middle["mid2"], "mid3": middle["mid3"]}
-    undecided = {}
-    for phase, copy, _, _ in undecided_full + undecided_middle:
-        kind = re.match(r"[a-z]+", copy).group(0)
-        kind = kind + phase[-1] if kind == "mid" else kind
-        undecided[kind] = undecided.get(kind, 0) + 1
-    for kind, count in undecided.items():
-        report(f"note: {count} trials of the {kind} copies were still undecided when the clock "
+    for kind, trials in undecided_by_kind(undecided_full + undecided_middle).items():
+        report(f"note: {trials} trials of the {kind} copies were still undecided when the clock "
                "fell and count as low, as in the converter (offsets_*.log)")
 
     # compare the DAC's AC share with the extracted plate
@@ -1019,7 +1024,7 @@ def characterise(folder=None, mismatch=True, report=print):
                                                   plate_figures["topp"], unit["capacitance_f"],
                                                   settings["vref"], settings["vcm"]),
     }
-    validate(measurements, count)
+    validate(measurements, copies)
     with open(os.path.join(folder, "measurements.json"), "w") as handle:
         json.dump(measurements, handle, indent=1)
         handle.write("\n")

@@ -518,3 +518,11 @@ def test_bad_sampling_logs_fail(text):
     print("reading a garbled held record")
     with pytest.raises(ValueError):
         characterise.parse_sampling(text)
+
+
+def test_undecided_trials_counted_by_kind():
+    trials = [("cycle1", "low3", 6, 0.5), ("cycle1", "mid2", 4, 0.25),
+              ("cycle2", "mid2", 5, 0.5), ("cycle3", "mid7", 5, 0.5), ("cycle1", "low9", 2, 1.0)]
+    counts = characterise.undecided_by_kind(trials)
+    print(counts)
+    assert counts == {"low": 2, "mid1": 1, "mid2": 1, "mid3": 1}

@@ -117,7 +117,7 @@ doc/corners.rst):
 Run the convergence study of the converter benches' simulator settings, which runs
 adc and dac_settle at the four corners under the settings before the study, the
 decks' own and the decks' own tightened tenfold, and writes its table to
-doc/corners.rst. It takes about an hour and a half on 8 cores. Rerun it whenever the
+doc/corners.rst. It took about two and a half hours on 8 cores. Rerun it whenever the
 extracted DAC or the decks' settings change:
 
     make convergence
@@ -135,7 +135,8 @@ Run the tests and the whole sign-off:
 `make test` draws the DAC, runs the pytest suite, `signoff run signoff/dunmerge.toml`
 and `signoff run signoff/cdac.toml`. CI runs
 `.ci/run`, which installs what the project needs, builds everything from source, runs
-`make test`, and prints `signoff/pending` and each bench's CPU time.
+`make test`, and prints `signoff/pending`, each bench's CPU time and each bench's longest
+run beside its time-out.
 
 ## Layout of the project
 
@@ -146,7 +147,7 @@ and `signoff run signoff/cdac.toml`. CI runs
 | rtl/ | sequencer, cycle registers and encoder in SystemVerilog, the d_cosim wrapper, the patch to d_cosim's Verilator shim, the timing script and the stock-flow script with its constraints |
 | benches/ | ngspice testbenches, the adc post script, and the model's block decks in benches/model/ |
 | sizing/ | gm/ID, delay and switch sweeps of the PDK, and their tables |
-| dunmerge/ | Python: the converter model and its block characterisation, the model check, spectrum and power, switching tables, record figures, the logic bench, reset test and flow report |
+| dunmerge/ | Python: the converter model and its block characterisation, the model check, spectrum and power, switching tables, record figures, the convergence study, the logic bench, reset test and flow report |
 | signoff/ | sign-off configuration, the specification's limits, pending rows |
 | tests/ | pytest suite, test cases, logic testbench, planted faults |
 | doc/ | datasheet, design review, design notes, corners and crossings, DAC layout, the scripts that draw the curves and the results table |
