@@ -727,3 +727,15 @@ up to 216 ps before a step with no input, and the shim stopped the run at its 15
 limit. d_cosim times a held change exactly while the hold stays under its own 320 ps
 delay, so the limit is now 250 ps. Under ``xtrtol=2`` a printing copy of the shim held a
 change for at most 127 ps at ss_hot.
+
+Model bench failing where a comparator trial stays undecided
+------------------------------------------------------------
+
+The CI run of commit b7558a4 (clean clone, 3944 s) ended SIGNOFF FAIL: the model bench
+at ss_cold stopped with "offsets_mv.low does not hold 39 copies", so dnl and inl had
+no value there and the middle pair width fault could catch nothing. At ss_cold, 39
+trials of the mid3 copies were still undecided when the clock fell. The loop that
+lists undecided trials by kind reused the name of the copy count that the validation
+takes, so the count became the last tally; where no trial stayed undecided, the loop
+did not run and the count stood. The tally is now a function of its own, ``undecided_by_kind``, with
+a known-answer test, and the copy count has its own name.

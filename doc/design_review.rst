@@ -8,7 +8,8 @@ run of ``signoff run signoff/dunmerge.toml``, with the DAC simulated from its
 capacitance extraction and every other block from its schematic with estimated
 wire loads, unless the row says otherwise. Case S1 comes from a second review of the plan,
 cases 10 to 16 and S2 from the review of the first converter, and cases 17 and 21 to 23
-from the review of the logic interface and of the settling bench's waveforms.
+from the review of the logic interface and of the settling bench's waveforms, and
+cases 24, 27 and 28 from the review of the sign-off's cost.
 
 .. list-table::
    :header-rows: 1
@@ -277,6 +278,55 @@ and say whether they come from the schematic or from the extracted DAC. Runs wit
        printed.
      - 10.78 mV at ss_hot, the worst, and 6.46 mV to 10.63 mV at the other corners
        (CI run of commit 11fb7c9).
+   * - 24
+     - The CI of commit b4d042b took 5239 s on a slower 8-core machine and failed 11
+       rows: every adc record passed its 30-minute time-out, model its 15 minutes and
+       model_check its 40, and the middle_pair_width fault then looked uncatchable.
+     - high
+     - Profile of one record (ngspice lowers trtol to 1 for the XSPICE devices, and 74%
+       of the time is the evaluation of 770 MOS instances). The adc deck sets
+       ``xtrtol=2`` after a convergence study at four corners. The offset decks save
+       only the rails, which halves the model bench with the same figures, and
+       model_check bisects one comparator of each kind without mismatch. Every time-out
+       is at least eight times the bench's longest run, and CI prints each bench's
+       longest run beside its time-out. The 200 s a record and the 20 minutes of CI are
+       not met, and stand in signoff/pending (record_cpu, ci_time).
+     - The loaded CI run beside eight busy processes, its CPU table in Corners and
+       crossings, and the convergence study.
+     - Loaded CI run of commit 7fd73f0 (clean clone, eight busy processes beside it): exit 0,
+       6578 s, both sign-offs SIGNOFF PASS with every fault caught; the longest run of each
+       bench is under a quarter of its time-out (adc 3149 s of 18000 s, model_check 3232 s
+       of 19800 s, model 957 s of 5400 s). Unloaded CI of b7558a4 took 3944 s, every bench
+       at least 9.6 times under its time-out. Records stay at 1430 s to 1780 s each there.
+   * - 27
+     - If the model's agreement came from the bench that simulates the record, the model
+       could take its sampler gain, plate charge or capacitances from the record that it
+       is judged against, and agree by construction.
+     - medium
+     - model_check characterises its blocks in their own folder before it simulates the
+       record, and the model's stage takes only those measurements. It prints the CPU of
+       the record and of the block decks. The record is still run twice at each corner,
+       by adc and by model_check, because the locked rows name both benches and benches
+       share no results (signoff/pending, record_once).
+     - ``tests/test_model_check.py`` watches every file that the model's stage opens
+       and checks that the blocks come first, in their own folder, without mismatch.
+     - ``tests/test_model_check.py`` passes in the loaded CI run of commit 7fd73f0; model_check
+       block decks 174 s to 196 s CPU against 2655 s to 2930 s for its record there.
+   * - 28
+     - A study at ss_hot and ff_hot alone cannot see power at tt, the mismatch samples or
+       the lowest sndr at ss_cold, and signoff's ``extracted`` check accepts a netlist with
+       half of Magic's capacitance.
+     - medium
+     - ``make convergence`` runs adc and dac_settle at the four corners under the old,
+       the new and the new settings tightened tenfold, with tolerances on every figure,
+       on both plates before each comparison and on the codes frame by frame. Its table
+       records the digest of the extracted netlist that it ran on. A test holds each
+       net's capacitance, MIM area and junctions in the simulated netlist within 0.5% of
+       Magic's.
+     - The study (Corners and crossings, Simulator settings), ``tests/test_convergence.py``
+       (the study ran on the present extraction) and ``tests/test_net_capacitance.py``.
+     - Every figure within its tolerance at four corners and no code changed (study of
+       24 December 2026); 149 nets and none off by more than 0.5% (loaded CI run of commit 7fd73f0).
 
 Offset spread attempts
 ~~~~~~~~~~~~~~~~~~~~~~
