@@ -624,13 +624,17 @@ one report.
 CPU time in CI
 --------------
 
-The table counts every run in one CI run of ``.ci/run`` on a clean clone of commit
-11fb7c9 with 8 cores (23 December 2026), which took 1760 s in all. Deck runs give
-ngspice's analysis time on one thread and command benches their wall time, from
-``python -m dunmerge.bench_times build/signoff``. The model bench runs two ngspice
-processes at a time while it characterises its blocks, and model_check runs its
-transistor record after that. DRC, LVS and extraction give the time of signoff's
-check, as signoff printed it.
+The table counts every run in one run of ``.ci/run`` on a clean clone of commit
+7fd73f0 with 8 cores (24 December 2026), made beside eight busy processes
+(``yes > /dev/null``), so that each run had about half a core. It took 6578 s in all and
+exited 0, with both sign-offs SIGNOFF PASS. Deck runs give ngspice's analysis time on
+one thread and command benches their wall time, from ``python -m dunmerge.bench_times
+build/signoff``. The model bench runs two ngspice processes at a time while it
+characterises its blocks, and model_check runs its transistor record after that. The
+last column is the bench's time-out over its longest run in this loaded run; each must
+stay above 4. In the unloaded CI run of commit b7558a4 (3944 s) every bench's time-out
+was at least 9.6 times its longest run (model: 563 s of 5400 s), and each record took
+1430 s to 1780 s.
 
 .. list-table::
    :header-rows: 1
@@ -639,66 +643,84 @@ check, as signoff printed it.
      - Runs
      - Each
      - Minutes
+     - Time-out over longest
    * - adc, four corners, merged extracted DAC
      - 4
-     - 577 s to 670 s CPU
-     - 42.2 CPU
+     - 2964 s to 3149 s CPU
+     - 203.7 CPU
+     - 5.7
    * - adc, four mismatch samples at tt, merged extracted DAC
      - 4
-     - 511 s to 526 s CPU
-     - 34.7 CPU
-   * - model_check, four corners (its own transistor record and the model)
+     - 2066 s to 2244 s CPU
+     - 143.9 CPU
+     - (same bench)
+   * - model_check, four corners (block decks 174 s to 196 s CPU, record 2655 s to
+       2930 s CPU)
      - 4
-     - 704 s to 763 s wall
-     - 49.2 wall
+     - 2913 s to 3232 s wall
+     - 205.2 wall
+     - 6.1
    * - model, four corners
      - 4
-     - 270 s to 294 s wall
-     - 18.8 wall
+     - 853 s to 957 s wall
+     - 61.5 wall
+     - 5.6
    * - model under the middle pair width fault
      - 4
-     - 212 s to 232 s wall
-     - 14.8 wall
+     - 359 s to 382 s wall
+     - 24.6 wall
+     - (same bench)
    * - flow (stock flow and routed logic bench)
      - 1
-     - 104 s wall
-     - 1.7 wall
+     - 570 s wall
+     - 9.5 wall
+     - 6.3
    * - comparator_offset, 40 samples at tt
      - 40
-     - 4.6 s to 4.8 s CPU
-     - 3.1 CPU
+     - up to 31 s CPU
+     - 16.5 CPU
+     - 58
    * - buffers_timing, four corners
      - 4
-     - 27.4 s to 28.5 s CPU
-     - 1.9 CPU
+     - 165 s to 208 s CPU
+     - 12.9 CPU
+     - 8.7
    * - comparator_delay at ss_cold, and under the tail-length fault
      - 2
-     - 40.5 s and 47.7 s CPU
-     - 1.5 CPU
+     - 335 s and 181 s CPU
+     - 8.6 CPU
+     - 5.4
    * - dac_settle at ss_hot, merged extracted DAC
      - 1
-     - 17.1 s CPU
-     - 0.3 CPU
+     - 128 s CPU
+     - 2.1 CPU
+     - 7.0
    * - cdac_step at ss_hot, in signoff/cdac.toml
      - 1
-     - 21.2 s CPU
-     - 0.4 CPU
+     - 56 s CPU
+     - 0.9 CPU
+     - 32
    * - sampler_hold, four corners
      - 4
-     - 2.2 s to 2.3 s CPU
-     - 0.2 CPU
+     - 9.8 s to 16.9 s CPU
+     - 0.9 CPU
+     - 107
    * - logic_bench (and under the encoder fault), logic_reset, model_energy
      - 4
-     - under 1 s wall
+     - under 2 s wall
      - 0
-   * - DRC, LVS and extraction of the DAC, and LVS under the strap fault
+     - over 1000
+   * - DRC, LVS and extraction of the DAC, and LVS under the strap fault, as signoff
+       printed them
      - 4
-     - 2 s to 4 s
-     - 0.2
+     - 5 s to 10 s
+     - 0.5
+     - (signoff's own)
 
-The eight runs of the converter record and model_check's four records dominate; they
-run side by side on 8 cores. The extracted DAC splits every transistor finger into its
-own device, 429 against the schematic's 132, which made each record about 2.5 times as
+The eight runs of the converter record and model_check's four records dominate. The four
+corner records and model_check's four run side by side on 8 cores, and the four
+mismatch samples only after the corner records, so two records lie on the critical
+path. The extracted DAC splits every transistor finger into its own device, 429 against the schematic's 132, which made each record about 2.5 times as
 long as on the schematic.
 
 The converter benches now simulate the DAC from its extraction with the split

@@ -737,5 +737,5 @@ no value there and the middle pair width fault could catch nothing. At ss_cold, 
 trials of the mid3 copies were still undecided when the clock fell. The loop that
 lists undecided trials by kind reused the name of the copy count that the validation
 takes, so the count became the last tally; where no trial stayed undecided, the loop
-did not run and the count stood. The tally is now a function of its own, ``undecided_by_kind``, with
-a known-answer test, and the copy count has its own name.
+did not run and the count stood. The tally is now a function of its own,
+``undecided_by_kind``, with a known-answer test, and the copy count has its own name.
