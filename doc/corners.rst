@@ -720,8 +720,9 @@ was at least 9.6 times its longest run (model: 563 s of 5400 s), and each record
 The eight runs of the converter record and model_check's four records dominate. The four
 corner records and model_check's four run side by side on 8 cores, and the four
 mismatch samples only after the corner records, so two records lie on the critical
-path. The extracted DAC splits every transistor finger into its own device, 429 against the schematic's 132, which made each record about 2.5 times as
-long as on the schematic.
+path. The extracted DAC splits every transistor finger into its own device, 429 against
+the schematic's 132, which made each record about 2.5 times as long as on the
+schematic.
 
 The converter benches now simulate the DAC from its extraction with the split
 fingers merged back. ``make extract`` extracts the drawn DAC with ``signoff extract
