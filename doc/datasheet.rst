@@ -42,7 +42,8 @@ Pins
      - 200 MHz conversion clock, five periods a frame
    * - rst_n
      - input
-     - asynchronous reset, active low
+     - asynchronous reset, active low, which must be held low after power-up until
+       vdd is within its range
    * - vref
      - input
      - 1.5 V reference

@@ -72,7 +72,7 @@ ff_hot's full scale.
 |---|---|---|
 | vinp, vinn | input | differential input, common mode at vcm |
 | clk | input | 200 MHz conversion clock, five periods a frame |
-| rst_n | input | asynchronous reset, active low |
+| rst_n | input | asynchronous reset, active low, which must be held low after power-up until vdd is within its range |
 | vref | input | 1.5 V reference |
 | vcm | input | 0.75 V common-mode reference |
 | dout[5:0] | output | offset-binary code, valid from the falling edge of period 5 |
